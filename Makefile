@@ -1,0 +1,51 @@
+# JURAM
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all array cosim sim test pytest signoff pending plots clean
+
+all: array cosim
+
+# netlist typed out by its script
+array: build/spice/juram_array.sp
+build/spice/juram_array.sp: scripts/make_array.py
+	mkdir -p build/spice
+	$(PYTHON) scripts/make_array.py $@
+
+# co-simulated sequencer and pattern, one build per run
+COSIM_SOURCES := tb/juram_pattern.sv rtl/juram_seq.sv
+COSIM_RUNS := full corner access power
+
+cosim: $(COSIM_RUNS:%=build/cosim/pattern_%.vvp)
+
+$(COSIM_RUNS:%=build/cosim/pattern_%.vvp): build/cosim/pattern_%.vvp: $(COSIM_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s juram_pattern -Pjuram_pattern.RUN='"$*"' -o $@ $(COSIM_SOURCES)
+
+# full pattern test at tt
+sim: all
+	$(SIGNOFF) sim signoff/juram.toml pattern_full --corner tt
+
+test: all pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# datasheet curves, from the last runs under build/signoff
+plots:
+	$(PYTHON) scripts/plot_cell_leakage.py build/signoff/juram.sim.cell_leakage/spec/cell_leakage/ff/run.log doc/cell_leakage.png
+
+clean:
+	rm -rf build
