@@ -15,7 +15,30 @@ JURAM is a 16-word by 16-bit SRAM macro on IHP SG13G2 that holds a low-power rad
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic with estimated wire loads and junction areas, made by `signoff sim signoff/juram.toml BENCH` on 2026-12-24 at the corner named, and repeated by the CI run of `make test`. Rows that the specification calls extracted are judged on the schematic until the array is drawn, and stay on the pending list until then.
+
+| Row | Figure | Limit | Status | Run |
+|---|---|---|---|---|
+| Standby leakage per bit | 1194 pA | at most 400 pA, extracted | pending, attempt 1 of 3 | `standby`, ff, 1.32 V, 85 C |
+| Standby leakage, stretch | 1194 pA | at most 150 pA | not met (stretch) | `standby`, ff |
+| Leakage against the thin baseline | 0.70 | at most 0.5 | pending, attempt 1 of 3 | `baseline`, ff, 1.32 V, 85 C |
+| Baseline read margin less JURAM's, mean | -1.4 mV | -5 to 5 mV | met | `baseline_match`, tt, 200 samples |
+| Read margin, mean - 4 sigma, worst of 8 points | 91.6 mV (138.6 - 4 x 11.7) | at least 60 mV | met | `margins`, ff, 1.08 V, 85 C, 200 samples |
+| Write trip, mean - 4 sigma, worst of 8 points | 205.8 mV (286.4 - 4 x 20.2) | at least 100 mV | met | `margins`, ss, 1.08 V, -40 C, 200 samples |
+| Hold margin at 0.6 V, mean - 4 sigma, stretch | 231 mV (257.1 - 4 x 6.5), against 0 | recorded only | above zero | `hold`, ss, -40 C, 200 samples |
+| Read access, clock edge to `q` | 5.04 ns | at most 6 ns, extracted | met on the schematic; extracted pending | `access`, ss, 1.08 V, -40 C |
+| Supply power, reads and writes alternating | 0.146 mW | at most 0.5 mW | met | `power`, tt |
+| Pattern, every word | 512 bits | 512 | met | `pattern_full`, tt |
+| Pattern, three words, each corner | 96 bits | 96 | met at tt, ss, ff, sf, fs | `pattern_corner` |
+| Pattern, three words, mismatch | 96 bits in each of 8 samples | 96 | met | `pattern_corner`, ss, 8 samples |
+| Model leakage against the extracted array | none | at most 20% | pending: no model or layout yet | none |
+| Sequencer bench failures | 0 | 0 | met | `sequencer` (Icarus) |
+| Sequencer outputs unknown after reset | 0 bits | 0 | met | `sequencer` (Icarus) |
+| Flow setup slack, hold slack, route violations | none | at least 0 ns, 0 ns, at most 0 | pending: no flow script yet | none |
+| Word lines wrong, every address, `wl_en` high and low (project row) | 0 | 0 | met at every corner | `rowdec` |
+| Word-line delay from `wl_en` (project row) | 0.41 ns | at most 0.5 ns | met | `rowdec`, ss |
+| Sense offset sigma (project row) | 6.45 mV | at most 8 mV | met | `sense`, ss, 200 samples |
+| Bitline split at `se`, smallest (project row) | 1025 mV, 986 mV above 6 sigma | at least 48 mV | met | `sense`, ss, 200 samples |
 
 ## Commands
 

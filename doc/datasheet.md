@@ -60,8 +60,56 @@ The curves come from the `cell_leakage` bench at ff (plotted by `scripts/plot_ce
 
 ## Characteristics
 
-FIGURES_TABLE
+Limits are the specification's. Margins are over 200 mismatch samples at 1.08 V.
+
+| Characteristic | Condition | Value | Limit | Bench |
+|---|---|---|---|---|
+| Standby leakage per bit | ff, 1.32 V, 85 C | 1194 pA | at most 400 pA (stretch 150 pA) | `standby` |
+| Leakage against the thin baseline | ff, 1.32 V, 85 C | 0.70 (1198 pA against 1705 pA) | at most 0.5 | `baseline` |
+| Read margin, mean / sigma / mean - 4 sigma | ss, -40 C | 242.6 / 11.5 / 196.7 mV | mean - 4 sigma at least 60 mV | `margins` |
+| | ss, 85 C | 206.5 / 11.5 / 160.5 mV | | |
+| | ff, -40 C | 186.3 / 11.7 / 139.7 mV | | |
+| | ff, 85 C | 138.6 / 11.7 / 91.6 mV | | |
+| | sf, -40 C | 237.0 / 11.6 / 190.6 mV | | |
+| | sf, 85 C | 198.1 / 11.5 / 152.0 mV | | |
+| | fs, -40 C | 193.6 / 11.5 / 147.5 mV | | |
+| | fs, 85 C | 147.8 / 11.6 / 101.4 mV | | |
+| Write trip, mean / sigma / mean - 4 sigma | ss, -40 C | 286.4 / 20.2 / 205.8 mV | mean - 4 sigma at least 100 mV | `margins` |
+| | ss, 85 C | 339.4 / 19.7 / 260.6 mV | | |
+| | ff, -40 C | 377.2 / 19.7 / 298.5 mV | | |
+| | ff, 85 C | 435.4 / 19.8 / 356.1 mV | | |
+| | sf, -40 C | 289.9 / 19.9 / 210.2 mV | | |
+| | sf, 85 C | 343.1 / 19.6 / 264.9 mV | | |
+| | fs, -40 C | 373.6 / 19.9 / 294.2 mV | | |
+| | fs, 85 C | 431.4 / 19.7 / 352.6 mV | | |
+| Hold margin at 0.6 V, mean / sigma / mean - 4 sigma | ss, -40 C | 257.1 / 6.5 / 231 mV, above zero | recorded (stretch) | `hold` |
+| Read access, clock edge to `q` at half supply | ss, 1.08 V, -40 C | 5.04 ns | at most 6 ns | `access` |
+| Supply power, reads and writes alternating at 100 MHz | tt | 0.146 mW | at most 0.5 mW | `power` |
+| Bits read back right, every word | tt | 512 of 512 | 512 | `pattern_full` |
+| Bits read back right, words 0, 7 and 15 | tt, ss, ff, sf, fs | 96 of 96 at each | 96 | `pattern_corner` |
+| | ss, 8 mismatch samples | 96 of 96 in each | 96 | `pattern_corner` |
+| Smallest bitline split at `se` in a checked read | tt / ss / ff / sf / fs | 1181 / 1051 / 1310 / 1063 / 1031 mV | | `pattern_corner` |
+| Bitline difference as `wl_en` rises in a checked read | worst corner (ff) | 0.44 mV | within the 10 mV precharge budget | `pattern_corner` |
+| Sense amplifier offset sigma | ss, 200 samples | 6.45 mV | project row: at most 8 mV | `sense` |
+| Word-line delay from `wl_en` | ss | 0.41 ns | project row: at most 0.5 ns | `rowdec` |
+
+The bitlines swing nearly to 0 V in a read, because the cell reads with about 20 uA at ss and the word line is open for 2.5 ns. Precharge then has 5 ns to restore them, and it leaves under 1 mV of difference as the next word line opens. When `pc_b` releases, its gate kicks both bitlines about 35 to 42 mV above the supply (`precharge_droop_mv` is negative); the kick is common to both lines, so the sense amplifier does not see it.
 
 ## Bench run times
 
-RUN_TIMES
+Wall times of the design runs on 8 cores, each shared with other simulations (one ngspice thread a run).
+
+| Bench | Runs | Wall time |
+|---|---|---|
+| `pattern_full` | tt, 980 ns | 39 min 25 s, with four other simulations running |
+| `pattern_corner` | 5 corners and 8 samples at ss, 240 ns each, 4 at a time | 34 min 12 s (9 min for one run) |
+| `sense` | ss, 200 samples, 2 at a time | 49 min 56 s |
+| `margins` | 8 points of 200 samples, 3 at a time | 9 min 6 s |
+| `power` | tt, 190 ns | 7 min 56 s |
+| `access` | ss, 80 ns | 3 min 7 s |
+| `baseline_match` | tt, 200 samples, 3 at a time | 50 s |
+| `hold` | ss, 200 samples, 3 at a time | 48 s |
+| `rowdec` | 5 corners | 53 s |
+| `standby` | ff | 29 s |
+| `baseline` | ff | 1 s |
+| `sequencer` | Icarus | under 1 s |
