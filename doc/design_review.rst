@@ -77,7 +77,7 @@ estimated wire loads.
      - ``pattern_full`` needs 30 to 45 minutes on one thread.
      - Time a slice first, save only measured nodes, start it first in CI and record each bench's time.
      - CI log
-     - ``pattern_full`` took 39 min at tt with four other simulations running. It is listed first, saves only the status bits, ``se``, ``wl_en`` and the bitlines, and each bench's time is in the datasheet.
+     - ``pattern_full`` took 39 min at tt with four other simulations running. It is listed first, saves only the status bits, ``se``, ``wl_en`` and the bitlines, and each bench's time is in the datasheet. The whole CI run on a clean clone of commit 01dad9b took 36 min 25 s.
    * - R11
      - minor
      - The kit's Liberty has no file for the locked corners.

@@ -113,3 +113,5 @@ Wall times of the design runs on 8 cores, each shared with other simulations (on
 | `standby` | ff | 29 s |
 | `baseline` | ff | 1 s |
 | `sequencer` | Icarus | under 1 s |
+
+The whole CI run, `.ci/run` on a clean clone of commit 01dad9b with an empty HOME and 8 cores, took 36 min 25 s of wall time and 263 CPU-minutes. Of that, `signoff run` spent 35 min 46 s on the benches (2146 s) and 14 s on the two planted faults; every figure it printed, and the splits and residuals of `pattern_corner`, match the figures of this datasheet.
