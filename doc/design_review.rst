@@ -101,7 +101,7 @@ estimated wire loads.
      - No checked read followed a write of opposite data, so the bitline difference left by a write helped every read, and a precharge that left 100 mV passed every row.
      - Before every checked read the pattern writes the opposite data to a word that already holds it, and the run prints the smallest split at ``se`` and what precharge leaves as the word line opens.
      - ``pattern_full``, ``pattern_corner``
-     - ``pattern_full`` and ``pattern_corner``: every checked read follows a write of the opposite data. The smallest split at ``se`` is 1031 mV (fs), and the bitline difference as the word line opens is at most 0.44 mV (ff).
+     - ``pattern_full`` and ``pattern_corner``: every checked read follows a write of the opposite data. The smallest split at ``se`` is 1031 mV (fs), and the bitline difference as the word line opens is at most 0.44 mV over the five corners (ff) and 1.28 mV over the 8 mismatch samples at ss.
    * - P2
      - serious
      - Read access was timed from an edge 2.5 ns after the one that takes the address, so clock edge to data was 7 ns at ss while the row read 4.5 ns.

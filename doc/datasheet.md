@@ -90,10 +90,11 @@ Limits are the specification's. Margins are over 200 mismatch samples at 1.08 V.
 | | ss, 8 mismatch samples | 96 of 96 in each | 96 | `pattern_corner` |
 | Smallest bitline split at `se` in a checked read | tt / ss / ff / sf / fs | 1181 / 1051 / 1310 / 1063 / 1031 mV | | `pattern_corner` |
 | Bitline difference as `wl_en` rises in a checked read | worst corner (ff) | 0.44 mV | within the 10 mV precharge budget | `pattern_corner` |
+| | ss, worst of 8 mismatch samples | 1.28 mV | within the 10 mV precharge budget | `pattern_corner` |
 | Sense amplifier offset sigma | ss, 200 samples | 6.45 mV | project row: at most 8 mV | `sense` |
 | Word-line delay from `wl_en` | ss | 0.41 ns | project row: at most 0.5 ns | `rowdec` |
 
-The bitlines swing nearly to 0 V in a read, because the cell reads with about 20 uA at ss and the word line is open for 2.5 ns. Precharge then has 5 ns to restore them, and it leaves under 1 mV of difference as the next word line opens. When `pc_b` releases, its gate kicks both bitlines about 35 to 42 mV above the supply (`precharge_droop_mv` is negative); the kick is common to both lines, so the sense amplifier does not see it.
+The bitlines swing nearly to 0 V in a read, because the cell reads with about 20 uA at ss and the word line is open for 2.5 ns. Precharge then has 5 ns to restore them, and it leaves under 1 mV of difference at the five corners, and at most 1.28 mV in the 8 mismatch samples, as the next word line opens. When `pc_b` releases, its gate kicks both bitlines about 35 to 42 mV above the supply (`precharge_droop_mv` is negative); the kick is common to both lines, so the sense amplifier does not see it.
 
 ## Bench run times
 
