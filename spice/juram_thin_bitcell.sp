@@ -3,18 +3,18 @@
 * Reference cell for the leakage ratio only. Every device at minimum length, access
 * and pull-up at minimum size, and the pull-down widened until its mean read margin
 * at tt matches juram_bitcell. Junctions follow the same drawn estimate.
-.subckt juram_thin_bitcell bl blb wl q qb vdd vss
+.subckt juram_thin_bitcell bl blb wl q qb vdd vss vnw vsub
 
 * pull-up, minimum
-xpul q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.026p ad=0.051p ps=0.49u pd=0.83u
-xpur qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.026p ad=0.051p ps=0.49u pd=0.83u
+xpul q  qb vdd vnw sg13_lv_pmos w=0.15u l=0.13u as=0.026p ad=0.051p ps=0.49u pd=0.83u
+xpur qb q  vdd vnw sg13_lv_pmos w=0.15u l=0.13u as=0.026p ad=0.051p ps=0.49u pd=0.83u
 
 * pull-down, widened to the matched margin
-xpdl q  qb vss vss sg13_lv_nmos w=0.22u l=0.13u as=0.037p ad=0.042p ps=0.56u pd=0.41u
-xpdr qb q  vss vss sg13_lv_nmos w=0.22u l=0.13u as=0.037p ad=0.042p ps=0.56u pd=0.41u
+xpdl q  qb vss vsub sg13_lv_nmos w=0.22u l=0.13u as=0.037p ad=0.042p ps=0.56u pd=0.41u
+xpdr qb q  vss vsub sg13_lv_nmos w=0.22u l=0.13u as=0.037p ad=0.042p ps=0.56u pd=0.41u
 
 * access, minimum
-xatl bl  wl q  vss sg13_lv_nmos w=0.15u l=0.13u as=0.026p ad=0.029p ps=0.49u pd=0.33u
-xatr blb wl qb vss sg13_lv_nmos w=0.15u l=0.13u as=0.026p ad=0.029p ps=0.49u pd=0.33u
+xatl bl  wl q  vsub sg13_lv_nmos w=0.15u l=0.13u as=0.026p ad=0.029p ps=0.49u pd=0.33u
+xatr blb wl qb vsub sg13_lv_nmos w=0.15u l=0.13u as=0.026p ad=0.029p ps=0.49u pd=0.33u
 
 .ends

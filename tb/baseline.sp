@@ -1,8 +1,8 @@
 * JURAM leakage against the thin baseline cell
 
 * each cell on its own supply and bitline sources
-xjuram bljuram blbjuram wl qj qbj vjuram 0 juram_bitcell
-xthin  blthin  blbthin  wl qt qbt vthin  0 juram_thin_bitcell
+xjuram bljuram blbjuram wl qj qbj vjuram 0 vjuram 0 juram_bitcell
+xthin  blthin  blbthin  wl qt qbt vthin  0 vthin  0 juram_thin_bitcell
 vjuram   vjuram   0 {vdd}
 vthin    vthin    0 {vdd}
 

@@ -1,8 +1,8 @@
 * JURAM baseline read margin match
 
 * both cells in read condition, each with its own mismatch draw
-xjuram bl bl wl qj qbj vdd 0 juram_bitcell
-xthin  bl bl wl qt qbt vdd 0 juram_thin_bitcell
+xjuram bl bl wl qj qbj vdd 0 vdd 0 juram_bitcell
+xthin  bl bl wl qt qbt vdd 0 vdd 0 juram_thin_bitcell
 vdd vdd 0 {vdd}
 vbl bl 0 {vdd}
 vwl wl 0 {vdd}

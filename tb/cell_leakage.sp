@@ -29,7 +29,7 @@ xpdrive 0      0      spdrive spdrive sg13_lv_pmos w=0.3u l={len}
 vpdrive spdrive 0 {vdd}
 
 * the cell itself, written to q = 0 and then held
-xcell bl blb wl q qb cellvdd 0 juram_bitcell
+xcell bl blb wl q qb cellvdd 0 cellvdd 0 juram_bitcell
 vcell cellvdd 0 {vdd}
 vbl  bl  0 pwl(0 {vdd} 1n {vdd} 1.1n 0 3n 0 3.1n {vdd})
 vblb blb 0 {vdd}

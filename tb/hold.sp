@@ -1,7 +1,7 @@
 * JURAM hold margin
 
 * cell under test, word line low
-xcell bl blb wl q qb vdd 0 juram_bitcell
+xcell bl blb wl q qb vdd 0 vdd 0 juram_bitcell
 vdd vdd 0 {vdd}
 vbl bl 0 {vdd}
 vblb blb 0 {vdd}

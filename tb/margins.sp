@@ -1,7 +1,7 @@
 * JURAM read margin and write trip
 
 * cell under test, both storage nodes reachable
-xcell bl blb wl q qb vdd 0 juram_bitcell
+xcell bl blb wl q qb vdd 0 vdd 0 juram_bitcell
 vdd vdd 0 {vdd}
 vwl wl 0 {vdd}
 

@@ -55,22 +55,22 @@ cse se 0 20f
 cwe we 0 20f
 
 * column, cell 0 read
-xcell0 bl blb wl cq0 cqb0 vdd 0 juram_bitcell
-xcell1 bl blb 0 cq1 cqb1 vdd 0 juram_bitcell
-xcell2 bl blb 0 cq2 cqb2 vdd 0 juram_bitcell
-xcell3 bl blb 0 cq3 cqb3 vdd 0 juram_bitcell
-xcell4 bl blb 0 cq4 cqb4 vdd 0 juram_bitcell
-xcell5 bl blb 0 cq5 cqb5 vdd 0 juram_bitcell
-xcell6 bl blb 0 cq6 cqb6 vdd 0 juram_bitcell
-xcell7 bl blb 0 cq7 cqb7 vdd 0 juram_bitcell
-xcell8 bl blb 0 cq8 cqb8 vdd 0 juram_bitcell
-xcell9 bl blb 0 cq9 cqb9 vdd 0 juram_bitcell
-xcell10 bl blb 0 cq10 cqb10 vdd 0 juram_bitcell
-xcell11 bl blb 0 cq11 cqb11 vdd 0 juram_bitcell
-xcell12 bl blb 0 cq12 cqb12 vdd 0 juram_bitcell
-xcell13 bl blb 0 cq13 cqb13 vdd 0 juram_bitcell
-xcell14 bl blb 0 cq14 cqb14 vdd 0 juram_bitcell
-xcell15 bl blb 0 cq15 cqb15 vdd 0 juram_bitcell
+xcell0 bl blb wl cq0 cqb0 vdd 0 vdd 0 juram_bitcell
+xcell1 bl blb 0 cq1 cqb1 vdd 0 vdd 0 juram_bitcell
+xcell2 bl blb 0 cq2 cqb2 vdd 0 vdd 0 juram_bitcell
+xcell3 bl blb 0 cq3 cqb3 vdd 0 vdd 0 juram_bitcell
+xcell4 bl blb 0 cq4 cqb4 vdd 0 vdd 0 juram_bitcell
+xcell5 bl blb 0 cq5 cqb5 vdd 0 vdd 0 juram_bitcell
+xcell6 bl blb 0 cq6 cqb6 vdd 0 vdd 0 juram_bitcell
+xcell7 bl blb 0 cq7 cqb7 vdd 0 vdd 0 juram_bitcell
+xcell8 bl blb 0 cq8 cqb8 vdd 0 vdd 0 juram_bitcell
+xcell9 bl blb 0 cq9 cqb9 vdd 0 vdd 0 juram_bitcell
+xcell10 bl blb 0 cq10 cqb10 vdd 0 vdd 0 juram_bitcell
+xcell11 bl blb 0 cq11 cqb11 vdd 0 vdd 0 juram_bitcell
+xcell12 bl blb 0 cq12 cqb12 vdd 0 vdd 0 juram_bitcell
+xcell13 bl blb 0 cq13 cqb13 vdd 0 vdd 0 juram_bitcell
+xcell14 bl blb 0 cq14 cqb14 vdd 0 vdd 0 juram_bitcell
+xcell15 bl blb 0 cq15 cqb15 vdd 0 vdd 0 juram_bitcell
 
 * bitline wire, about 30 fF with the junctions
 cbl bl 0 28f
