@@ -10,8 +10,8 @@ xpul q  qb vdd vnw sg13_lv_pmos w=0.15u l=0.13u as=0.026p ad=0.051p ps=0.49u pd=
 xpur qb q  vdd vnw sg13_lv_pmos w=0.15u l=0.13u as=0.026p ad=0.051p ps=0.49u pd=0.83u
 
 * pull-down, widened to the matched margin
-xpdl q  qb vss vsub sg13_lv_nmos w=0.22u l=0.13u as=0.037p ad=0.042p ps=0.56u pd=0.41u
-xpdr qb q  vss vsub sg13_lv_nmos w=0.22u l=0.13u as=0.037p ad=0.042p ps=0.56u pd=0.41u
+xpdl q  qb vss vsub sg13_lv_nmos w=0.2u l=0.13u as=0.034p ad=0.038p ps=0.54u pd=0.39u
+xpdr qb q  vss vsub sg13_lv_nmos w=0.2u l=0.13u as=0.034p ad=0.038p ps=0.54u pd=0.39u
 
 * access, minimum
 xatl bl  wl q  vsub sg13_lv_nmos w=0.15u l=0.13u as=0.026p ad=0.029p ps=0.49u pd=0.33u

@@ -1,5 +1,7 @@
 * JURAM co-simulation harness
 
+.include juram_bench_inverter.inc
+
 * sequencer clock-to-output delay
 * The locked corners tie the Liberty file to the supply: the slow file for ss, sf and fs at
 * 1.08 V, the typical file for tt at 1.2 V and the fast file for ff at 1.32 V, so the supply
@@ -110,9 +112,3 @@ xmacro vdd 0 pc_b wl_en we se a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + juram_macro
-
-* bench inverter, the kit's smallest logic inverter
-.subckt juram_bench_inverter in out vdd vss
-xp out in vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-xn out in vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-.ends
