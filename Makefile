@@ -4,15 +4,22 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all array cosim sim test pytest signoff pending plots clean
+.PHONY: all array layout cosim sim test pytest signoff pending plots clean
 
-all: array cosim
+all: array cosim layout
 
-# netlist typed out by its script
+# netlist and checkerboard state typed out by their script
 array: build/spice/juram_array.sp
 build/spice/juram_array.sp: scripts/make_array.py
 	mkdir -p build/spice
-	$(PYTHON) scripts/make_array.py $@
+	$(PYTHON) scripts/make_array.py $@ --state build/spice/sleep_state.inc xmacro.xarray \
+	  --state build/spice/sleep_split_state.inc xarray
+
+# drawn array, from the cell's sizes in its netlist
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+layout: build/layout/juram_array.gds
+build/layout/juram_array.gds: layout/juram_array.py spice/juram_bitcell.sp
+	$(KLAYOUT_PYTHON) layout/juram_array.py --cell spice/juram_bitcell.sp --output $@
 
 # co-simulated sequencer and pattern, one build per run
 COSIM_SOURCES := tb/juram_pattern.sv rtl/juram_seq.sv
