@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all array layout cosim sim test pytest signoff pending plots clean
+.PHONY: all array layout rules cosim sim test pytest signoff pending plots clean
 
 all: array cosim layout
 
@@ -16,10 +16,13 @@ build/spice/juram_array.sp: scripts/make_array.py
 	  --state build/spice/sleep_split_state.inc xarray
 
 # drawn array, from the cell's sizes in its netlist
-KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 layout: build/layout/juram_array.gds
 build/layout/juram_array.gds: layout/juram_array.py spice/juram_bitcell.sp
-	$(KLAYOUT_PYTHON) layout/juram_array.py --cell spice/juram_bitcell.sp --output $@
+	$(PYTHON) layout/juram_array.py --cell spice/juram_bitcell.sp --output $@
+
+# own measure of LU.b and the wide-metal rules on the drawn array
+rules: layout
+	$(PYTHON) layout/rules.py --strict build/layout/juram_array.gds
 
 # co-simulated sequencer and pattern, one build per run
 COSIM_SOURCES := tb/juram_pattern.sv rtl/juram_seq.sv
@@ -35,7 +38,7 @@ $(COSIM_RUNS:%=build/cosim/pattern_%.vvp): build/cosim/pattern_%.vvp: $(COSIM_SO
 sim: all
 	$(SIGNOFF) sim signoff/juram.toml pattern_full --corner tt
 
-test: all pytest signoff pending
+test: all pytest rules signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q
