@@ -2,9 +2,10 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+JOBS ?= 3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all array layout rules cosim sim test pytest signoff pending plots clean
+.PHONY: all array layout rules cosim sim test pytest signoff pending crossings plots clean
 
 all: array cosim layout
 
@@ -48,6 +49,10 @@ signoff:
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# each block's shortest bench at the crossings that the corners leave out, outside CI
+crossings: all
+	JOBS=$(JOBS) scripts/crossings.sh
 
 pending:
 	@echo "== signoff/pending"

@@ -103,8 +103,8 @@ cwhigh3 high3 vss 4f
 
 * decode and drive each row
 * The low line arrives last, so it takes the top of the stack. The driver PMOS idles off, so it
-* is long, and at 1.6 um it lifts the 13 fF array load past half supply 0.11 ns after its input
-* at ss. The driver NMOS only discharges the line after wl_en falls, so 0.4 um is enough.
+* is long, and at 1.6 um it keeps wl_en to word line within 0.46 ns at ss with the drawn array's
+* 28 fF a line. The driver NMOS only discharges the line after wl_en falls, so 0.4 um is enough.
 * row 0
 xprow0l row0_b  low0  vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xprow0h row0_b  high0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u

@@ -32,23 +32,23 @@ xdecoder a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl1
 
 * load the word lines
 * Each line carries 32 access gates of 0.2/0.13 um at about 0.25 fF, taken as gate charge over
-* 1.2 V at tt, and the 8 fF of wire that juram_array puts on it, so 16 fF in all.
-cwl0  wl0  0 16f
-cwl1  wl1  0 16f
-cwl2  wl2  0 16f
-cwl3  wl3  0 16f
-cwl4  wl4  0 16f
-cwl5  wl5  0 16f
-cwl6  wl6  0 16f
-cwl7  wl7  0 16f
-cwl8  wl8  0 16f
-cwl9  wl9  0 16f
-cwl10 wl10 0 16f
-cwl11 wl11 0 16f
-cwl12 wl12 0 16f
-cwl13 wl13 0 16f
-cwl14 wl14 0 16f
-cwl15 wl15 0 16f
+* 1.2 V at tt, and the 20 fF of wire that the extracted array puts on it, so 28 fF in all.
+cwl0  wl0  0 28f
+cwl1  wl1  0 28f
+cwl2  wl2  0 28f
+cwl3  wl3  0 28f
+cwl4  wl4  0 28f
+cwl5  wl5  0 28f
+cwl6  wl6  0 28f
+cwl7  wl7  0 28f
+cwl8  wl8  0 28f
+cwl9  wl9  0 28f
+cwl10 wl10 0 28f
+cwl11 wl11 0 28f
+cwl12 wl12 0 28f
+cwl13 wl13 0 28f
+cwl14 wl14 0 28f
+cwl15 wl15 0 28f
 
 .control
 set num_threads=1

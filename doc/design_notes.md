@@ -2,15 +2,17 @@
 
 Each note records a design failure met while building JURAM, with its cause and the fix. Figures name the bench and corner that gave them.
 
-## Cell leakage above 400 pA per bit (attempt 1)
+## Cell leakage above 400 pA per bit (floor analysis)
 
-The `cell_leakage` bench at ff, 1.32 V and 85 C shows that no sizing of a 6T cell on `sg13_lv` devices reaches 400 pA per bit. The NMOS devices have a strong reverse short-channel effect. A 0.2 um wide NMOS held off with its drain at the supply leaks 423 pA at 0.13 um, 1.7 nA at 0.2 um and 5.4 nA at 1 um, and the gate current of an on pull-down grows from 45 pA to 1.7 nA over the same range. A held cell always has two such NMOS devices off with the full supply across them: the access device on its 0 side and the pull-down on its 1 side. Their floor is about 850 pA at minimum length, before the pull-up is counted. Only the PMOS pull-up gains from length, from 1.6 nA at 0.13 um (0.3 um wide) to 160 pA at 0.45 um.
+The `cell_leakage` bench at ff, 1.32 V and 85 C shows that no sizing of a 6T cell on `sg13_lv` devices reaches 400 pA per bit. The NMOS devices have a strong reverse short-channel effect. A 0.2 um wide NMOS held off with its drain at the supply leaks 423 pA at 0.13 um, 1.7 nA at 0.2 um and 5.4 nA at 1 um, and the gate current of an on pull-down grows from 45 pA to 1.7 nA over the same range. Against width at 0.13 um, the same device leaks 526 pA at 0.15 um, 425 pA at 0.2 um and 528 pA at 0.3 um, so 0.2 um is the least-leaking NMOS in the kit.
 
-Attempt 1 therefore keeps both NMOS devices at 0.13 um and puts the length into the pull-up. The access device is 0.2 um wide, because the narrow-width effect makes it leak less than a 0.15 um one (423 pA against 525 pA) while it drives more. The pull-down at 0.28 um and the pull-up at 0.3/0.45 um were chosen from a sweep of 110 sizings for the least leakage that keeps the read margin at ff, 1.08 V and 85 C near 150 mV and the mean read margin at tt above the least that a thin baseline can have (about 208 mV, below). The cell draws 1.2 nA per bit (`standby`, ff). The row stays pending with this figure.
+A held cell always has two such NMOS devices off with the full supply across them. On its 0 side the access device sits between the bitline at the supply and the 0 node. On its 1 side the pull-down sits between the 1 node and ground. Neither can be turned further off without a second supply, so their floor is about 850 pA at the least-leaking width, before the pull-up is counted. Only the PMOS pull-up gains from length, from 1.6 nA at 0.13 um (0.3 um wide) to 56 pA at 0.15/1.0 um.
 
-## Leakage ratio against the thin baseline above 0.5 (attempt 1)
+Attempt 1 (`doc/attempts/leakage_1.md`) kept both NMOS devices at 0.13 um and put the length into the pull-up, and drew 1194 pA per bit (`standby`, ff). Attempt 2 (`doc/attempts/leakage_2.md`) found that the binding limit is the tt read margin that the thin baseline needs to be matched at all, not the write trip, and narrowed the pull-down from 0.28 to 0.25 um. It draws 1148 pA per bit on the extracted array. Both rows stay pending.
 
-The baseline keeps its access device and pull-up at 0.15/0.13 um. Its read margin at tt is at least about 208 mV whatever its pull-down width, because a narrower NMOS has a lower threshold, so a 0.15 um pull-down is no weaker than a 0.2 um one. The JURAM cell must reach that margin for the baseline to be matched at all, and its long pull-up costs read margin. The pull-down of 0.28 um that this needs leaks about as much as the pull-up saves. With the baseline's pull-down at 0.22 um (`baseline_match`, tt: gap -1.4 mV over 200 samples) the ratio is 0.70 (`baseline`, ff). The two NMOS devices that both cells share set a floor near 0.5 even for an ideal pull-up. The row stays pending.
+## Leakage ratio against the thin baseline above 0.5
+
+The baseline keeps its access device and pull-up at 0.15/0.13 um. Its read margin at tt is at least about 208 mV whatever its pull-down width, because a narrower NMOS has a lower threshold, so a 0.15 um pull-down is no weaker than a 0.2 um one. The JURAM cell must reach that margin for the baseline to be matched at all, and its long pull-up costs read margin. A cell with a 0.15/1.0 um pull-up and both NMOS at 0.2 um would leak 974 pA, but its tt read margin is 50 mV below the least baseline's, so no baseline could be matched to it. With the baseline's pull-down at 0.2 um (`baseline_match`, tt: gap +0.87 mV over 200 samples) the ratio is 0.68 (`baseline`, ff). The two NMOS devices that both cells share set a floor near 0.5 even for an ideal pull-up. The row stays pending.
 
 ## Margin benches printed the wrong supply
 
@@ -59,3 +61,43 @@ The plan assumed about 5 uA of read current and 300 mV at `se` at ss. The JURAM 
 ## Precharge figure caught the data lines' kick
 
 The first pattern figure sampled the bitlines as `pc_b` rose and read 9 mV of difference at tt. The cause was the write drivers: in a write cycle `d` changes on the same clock edge, and its gates kick one bitline by a few millivolts. No read sees it, because `d` does not change in a read cycle. The figure is now taken as `wl_en` rises in each checked read.
+
+## The array's LVS refused the estimated wire loads
+
+With the lumped bitline and word-line capacitors still in `spice/juram_array.sp`, the array's LVS failed because the schematic held ideal elements that can't be drawn. The drawn array matched a copy without them. `scripts/make_array.py` now types out the cells alone, and the extraction gives the wires: 8.5 to 8.8 fF a bitline against the 6.4 fF estimated, and about 20 fF a word line against 8 fF.
+
+## Metal1 too close at the n-well strap
+
+The first DRC run of the drawn array found three M1.b errors at its right edge, one per tie row. The Metal1 landing under the `vnw` strap's via lay 155 nm from the edge column's `vsub` line, which runs 0.47 um past the array edge to cover the half substrate tie there. The strap now sits beyond the end of that line by the Metal1 space.
+
+## No butted contact on poly
+
+The kit's logic rules allow no contact that lands on poly and diffusion at once, so the cross-coupling of the cell uses separate poly contacts joined by Metal1. This sets the cell's height together with the pull-ups.
+
+## The sense bench's bisection took most of its time
+
+The `sense` bench bisected each sample's offset in 12 transients with the idle column loaded, about 27 CPU-s a sample. The column and the offset stage are now loaded apart, and a secant search ends on a bracket of at most 80 uV in 3 to 7 trials, about 3.4 CPU-s a sample. Offsets agree with the old deck within 0.064 mV on the same 24 seeds.
+
+## Six digits of a substituted level
+
+A level written into a source as text with `$&` keeps only six digits, which is 10 uV at 1.08 V and too coarse for an 80 uV bracket. The `sense` deck sets each bitline's fall as the gain of a controlled source with `alter`, which keeps full precision.
+
+## Removing lines moved the mismatch of the others
+
+Deleting the offset stage's lines from the column run changed the column's mismatch draws (seed 1 split 1050.49 to 1049.22 mV). The `sense` deck leaves a stage out with `.if`, whose lines still take their draws, so both stages keep the draws they have with everything loaded.
+
+## Shielded separation checks hid neighbours
+
+In `layout/rules.py`, KLayout's separation check between a metal and its own wide parts found nothing with shielding on, because the coincident edges hid every neighbour, so two wide lines and notches were missed. The check runs with shielding off.
+
+## Grown ties merged before rounding
+
+Growing all substrate ties by 20 um and rounding the corners after they merged missed the corners where two grown ties meet (148 um2 wrong on the kit's 256 x 16 SRAM). Each tie is now grown and rounded on its own, which matches an exact circle sum within 1 nm.
+
+## A region interacting with itself
+
+`Region.interacting` called with the same region object returned nothing, so a case with no contacted ties missed its N+ areas. With no ties, `layout/rules.py` now reports every N+ area directly.
+
+## A command bench must read the netlist
+
+signoff refuses the figures of a command bench that never reads `$SIGNOFF_NETLIST`, and `layout/rules.py` measures the GDS, so the `rules` bench of `signoff/juram_array.toml` gives no value. Its two rows stay pending with a `tool:` reason, and `make rules` runs the same script on the drawn array in `make test`, failing on any violation.
