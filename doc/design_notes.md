@@ -101,3 +101,7 @@ Growing all substrate ties by 20 um and rounding the corners after they merged m
 ## A command bench must read the netlist
 
 signoff refuses the figures of a command bench that never reads `$SIGNOFF_NETLIST`, and `layout/rules.py` measures the GDS, so the `rules` bench of `signoff/juram_array.toml` gives no value. Its two rows stay pending with a `tool:` reason, and `make rules` runs the same script on the drawn array in `make test`, failing on any violation.
+
+## Sleep bench stalled in gmin stepping
+
+On the extracted array the `sleep` bench's operating point, held to the checkerboard by `.ic`, stalled in dynamic gmin stepping at tt for over 15 minutes. Starting the transient with `uic` instead ran quickly but was wrong: the node between a write driver's two off NMOS devices starts at 0 V and needs far longer than the run to leak to its level, so the drivers read -1.3 nA and the whole macro 28 nA against 13.3 nA. The bench keeps the operating point and uses KLU, with which it converges in seconds at both corners.
