@@ -5,7 +5,8 @@ set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 work="$root/build/crossings"
 jobs="${JOBS:-3}"
-rm -rf "$work"
+only="${ONLY:-}"
+rm -rf "$work/tree_"*
 mkdir -p "$work"
 
 # Flip-flop clock-to-output delay of the bridges, by process: the slow Liberty file for
@@ -96,7 +97,7 @@ run() {
   esac
   echo "crossing $name: $bench"
   (cd "$work/tree_$tree" && signoff sim signoff/juram.toml "$bench" "${args[@]}") \
-    > "$work/$name.$bench.log" 2>&1 || echo "crossing $name: $bench failed, see $work/$name.$bench.log"
+    > "$work/$name.$bench.log" 2>&1 || echo "crossing $name: $bench exited non-zero (a missed row or a failed run), see $work/$name.$bench.log"
 }
 export -f run
 export work
@@ -105,6 +106,10 @@ export work
 for line in "${crossings[@]}"; do
   read -r name tree corner at benches <<< "$line"
   for bench in $benches; do
+    # ONLY, when set, names the benches to run this time
+    if [ -n "$only" ] && [[ " $only " != *" $bench "* ]]; then
+      continue
+    fi
     case "$bench" in
       pattern_corner) order=0 ;;
       access) order=1 ;;
@@ -115,5 +120,5 @@ for line in "${crossings[@]}"; do
 done | sort -n -s -k1,1 | cut -d' ' -f2- | xargs -P "$jobs" -L 1 bash -c 'run "$@"' _
 
 echo "crossings done; logs in $work"
-grep -h "^row" "$work"/*.log | sed 's/^/  /' > "$work/rows.txt" || true
+grep -H "^row" "$work"/*.log | sed 's/^/  /' > "$work/rows.txt" || true
 echo "rows printed: $(wc -l < "$work/rows.txt"), in $work/rows.txt"

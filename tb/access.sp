@@ -4,6 +4,11 @@
 .include tb/juram_cosim.inc
 .model juram_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pattern_access.vvp"] delay={logic_delay}
 
+* measurement clock
+* The sequencer's clock is digital, so this copy, which drives nothing, crosses half supply at
+* each of its edges for the access measurement.
+vclock clk 0 pulse(0 {vdd} {clock_rise - 25p} 50p 50p {clock_period/2 - 50p} {clock_period})
+
 * KLU ran the 2,300 devices about a tenth faster than the default solver
 .options klu
 
@@ -11,7 +16,8 @@
 set num_threads=1
 save v(vdd) v(clk) v(done) v(mark) v(good0) v(good1) v(good2) v(good3) v(good4) v(good5) v(good6) v(good7) v(good8) v(good9)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-tran 100p 80n
+* let steps grow to 400 ps between operations, since the print step alone would cap them at 100 ps
+tran 100p 80n 0 400p
 
 * both timed reads must read back right
 let last = length(time) - 1

@@ -13,18 +13,24 @@
 vmacro vdd 0 {vdd}
 vbench bench_vdd 0 {vdd}
 
-* clock and reset
-* 28 flip-flop clock pins of 2.8 fF load the clock.
-vclock clock_source 0 pulse(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)
-rclock clock_source clk 50
-cclock clk 0 80f
+* sequencer clock, 400 MHz
+* The clock is kept digital, because an analog clock edge holds the solver to steps of a few
+* picoseconds, and such edges took about half the time points of a run. Rising edges come at
+* clock_rise plus whole periods and falling edges half a period later; d_osc adds no delay to
+* them. access.sp draws its measurement clock from the same parameters.
+.param clock_period=2.5n clock_rise=1.275n
+aclock 0 clk_digital clock_oscillator
+.model clock_oscillator d_osc cntl_array=[0 1] freq_array=[{1/clock_period} {1/clock_period}]
++ duty_cycle=0.5 init_phase={360 * (0.5 - clock_rise / clock_period)} rise_delay=1p fall_delay=1p
+
+* reset
 vreset reset_source 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 3n 0 3.05n {vdd})
 rreset reset_source rst_n 50
 
-* sample clock, reset and q
+* sample reset and q
 * q reads unknown between 30% and 70% of the supply, so a bit that has not settled counts bad.
-aclock [clk rst_n] [clk_digital rst_n_digital] clock_bridge
-.model clock_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+areset [rst_n] [rst_n_digital] reset_bridge
+.model reset_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 aread [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
 + [q15_digital q14_digital q13_digital q12_digital q11_digital q10_digital q9_digital q8_digital q7_digital q6_digital q5_digital q4_digital q3_digital q2_digital q1_digital q0_digital] read_bridge
 .model read_bridge adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p

@@ -18,7 +18,8 @@ save v(xmacro.se_i) v(xmacro.wl_en_i)
 foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xmacro.bl{$column}) v(xmacro.blb{$column})
 end
-tran 100p 240n
+* let steps grow to 400 ps between operations, since the print step alone would cap them at 100 ps
+tran 100p 240n 0 400p
 
 * count the good bits, only once the run is done
 let last = length(time) - 1

@@ -105,3 +105,7 @@ signoff refuses the figures of a command bench that never reads `$SIGNOFF_NETLIS
 ## Sleep bench stalled in gmin stepping
 
 On the extracted array the `sleep` bench's operating point, held to the checkerboard by `.ic`, stalled in dynamic gmin stepping at tt for over 15 minutes. Starting the transient with `uic` instead ran quickly but was wrong: the node between a write driver's two off NMOS devices starts at 0 V and needs far longer than the run to leak to its level, so the drivers read -1.3 nA and the whole macro 28 nA against 13.3 nA. The bench keeps the operating point and uses KLU, with which it converges in seconds at both corners.
+
+## The analog clock edge set the pattern benches' step
+
+In the co-simulated benches about half the time points went to the edges of the 400 MHz clock, which the bench made as an analog pulse through 50 ohm and 80 fF, only to turn it back into a digital signal for the sequencer at once. The clock reaches no transistor, so it is now made digital by a `d_osc` with the same edges (rising at 1.275 ns and every 2.5 ns after). `access` times from an undriven analog copy of that clock, which crosses half supply at the same instants. Every deck also lets its steps grow to 400 ps between operations, where the 100 ps print step had capped them. On the extracted array `pattern_corner` fell from 540 to 249 CPU-s at ss and from 419 to 286 CPU-s at tt. The smallest split moved by 0.2 mV at most, the bitline residual by 0.01 mV, and read access at ss by 2 ps (5.037 to 5.035 ns).
