@@ -3,10 +3,12 @@ JURAM design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it and reported only faults that they could show. A second reading
-of the plan and the specification added the cases P1 to P3. Each row below gives the
-failing case, its severity, the fix, the run that covers it and that run's result. A
-result names the bench, the corner and the figure, and comes from the schematic with
-estimated wire loads.
+of the plan and the specification added the cases P1 to P3. A review of the first cut
+added R14 to R19, and a further reading of the plan, the built design and the sign-off
+command's help added R20 to R27. Each row below gives the failing case, its severity, the
+fix, the run that covers it and that run's result. A result names the bench, the corner
+and the figure. Rows R1 to R13 and P1 to P3 were run on the schematic with estimated wire
+loads; later rows say where the drawn array's extraction was used.
 
 .. list-table::
    :header-rows: 1
@@ -114,3 +116,87 @@ estimated wire loads.
      - ``juram_seq`` has a ``ready`` output, and a request is accepted when ``req`` and ``ready`` are both high at a rising ``CLK4X`` edge.
      - ``sequencer``: requests at every half-period phase, from idle and while busy
      - ``sequencer``: 0 failures over 100 requests and 879 checks, with requests raised at every half-period phase, from idle and while busy.
+   * - R14
+     - serious
+     - No 6T cell on ``sg13_lv`` devices held at the full supply reaches 400 pA a bit at ff, 1.32 V and 85 C: two NMOS devices of every held cell sit off with the whole supply across them and leak at least 425 pA each.
+     - Attempt 2 sizes the cell for the least leakage that the margin rows and the baseline match allow, and each attempt is a file of its own. The floor analysis is in the design notes.
+     - ``standby``, ``baseline``, ``cell_leakage``; ``doc/attempts/leakage_1.md`` and ``leakage_2.md``
+     - Attempt 2 (pull-down 0.25/0.13 um): ``standby`` at ff 1148 pA a bit on the extracted array, ``baseline`` 0.68, held cell 24.4 pA at tt and 118.4 pA at ss and 125 C. Both rows stay pending, attempt 2 of 3. A 0.15/1.0 um pull-up with both NMOS at 0.2 um would draw 974 pA but misses the baseline match by 50 mV and the read margin at ff by 41 mV.
+   * - R15
+     - serious
+     - Nothing measured what the battery sees while the radio sleeps: the array figure leaves out the decoder, the sense amplifiers, write drivers, precharge and buffers.
+     - A ``sleep`` bench holds the whole macro idle with precharge on, and splits its supply current by block on a copy wired block by block.
+     - ``sleep`` at ff and tt (project rows, recorded)
+     - ``sleep``: 708 nA at ff (array 183, precharge 202, sense amplifiers 133, buffers 128, decoder 53, write drivers 9 nA) and 13.3 nA at tt, extracted array; the split adds up to the macro within 1%.
+   * - R16
+     - serious
+     - With the NMOS sources and the substrate ties on one net, a later raised-source retention supply would need the core drawn again.
+     - The ties are drawn on nets of their own, ``vsub`` and ``vnw``, apart from ``vss`` and ``vdd``.
+     - LVS of ``juram_array``
+     - ``signoff run signoff/juram_array.toml``: LVS match with the four supply ports apart; DRC 0 errors.
+   * - R17
+     - minor
+     - ``rst_n`` goes straight to every flip-flop of ``juram_seq``, so a release near a clock edge is unbounded.
+     - An asynchronous assert and a two-flop synchronised release.
+     - ``sequencer``, ``flow``
+     - Not built yet; it comes with the sequencer's flow.
+   * - R18
+     - minor
+     - CI took 36 min against a 30 min aim, mostly ``pattern_full`` and the ``sense`` bisection.
+     - Keep every sample and word; make each ``sense`` sample cheap, save only what is measured, start the longest bench first.
+     - CI log
+     - ``sense`` fell from about 27 to 3.4 CPU-s a sample with a secant search, the same 200 samples and offsets within 0.064 mV; the co-simulated benches halved (R27). A CI run stopped at ss sample 118 (timestep too small as ``se`` rose), so the column integrates by gear: all 200 samples pass, sigma 6.44 mV, smallest split 1008 mV. Whole-CI times are in the datasheet.
+   * - R19
+     - minor
+     - The plan's timing table still showed the old schedule.
+     - The plan follows the macro.
+     - none
+     - The plan is updated, and the pending key ``plan-timing`` is removed.
+   * - R20
+     - serious
+     - With the ties on ``vsub`` and ``vnw`` in the layout but not in the schematic, LVS fails and the extraction floats the substrate and n-well.
+     - ``juram_bitcell`` and ``juram_array`` have the ports ``vnw`` and ``vsub``; the macro and every deck tie them.
+     - LVS of ``juram_array``; ``standby`` on the extraction
+     - LVS match; ``standby`` at ff on the extracted array gives 1148 pA a bit against 1147 pA on the schematic.
+   * - R21
+     - serious
+     - A resize of a drawn cell would leave the schematic and the layout apart.
+     - ``layout/juram_array.py`` reads the six devices' sizes from ``spice/juram_bitcell.sp``.
+     - LVS of ``juram_array``
+     - LVS match at the adopted sizing and, in design runs, at eight other sizings (pull-up 0.15/0.13 to 0.3/1.0 um); attempt 2 was redrawn from the netlist.
+   * - R22
+     - serious
+     - On this kit ``res`` and ``cap`` move only the kit's resistors and MIM capacitors, and the extraction has no corner, so an interconnect crossing would print the plain corner again.
+     - The passive crossing scales the extracted wiring by 1.2 with ss devices and 0.8 with ff devices, stated as an assumption.
+     - ``make crossings``
+     - See ``doc/crossings.md``.
+   * - R23
+     - serious
+     - The model bench has no mismatch seed, so it cannot simulate a sigma.
+     - Sensitivities from deterministic gate offsets and the kit's mismatch coefficient.
+     - ``model``
+     - Not built yet; it comes with the model.
+   * - R24
+     - serious
+     - A missed row may stand at a release only through three attempt records that are files.
+     - Each leakage attempt is a file, ``doc/attempts/leakage_N.md``.
+     - ``signoff run --release``
+     - ``leakage_1.md`` and ``leakage_2.md`` are written; the third comes with the model.
+   * - R25
+     - minor
+     - A reset synchroniser adds two clock edges to every co-simulated run.
+     - Lengthen the co-simulated transients with the synchroniser.
+     - pattern benches
+     - Not built yet; the synchroniser comes with the sequencer's flow.
+   * - R26
+     - minor
+     - The bridge delay follows the supply, so a crossing gets the wrong flip-flop delay, and the routed sequencer's clock tree is not in the access figure.
+     - Crossings pass the delay of their process; the flow's clock-to-output replaces the bare flip-flop figure once routed.
+     - ``access``, ``flow``
+     - ``make crossings`` sets the delay by process (0.43, 0.29 and 0.20 ns for slow, typical and fast). The flow part is not built yet.
+   * - R27
+     - serious
+     - CI may run on 2 cores with a 120-minute limit, and took 287 CPU-minutes.
+     - Hold ``.ci/run`` under 180 CPU-minutes of user time, keeping every locked run; look for the pattern benches' time in solver settings.
+     - CI log, user time
+     - The sequencer clock is digital, since it reaches no transistor, and steps may grow to 400 ps: ``pattern_corner`` fell from 540 to 249 CPU-s at ss on the extracted array, with the smallest split within 0.2 mV and read access within 2 ps. Whole-CI times are in the datasheet.

@@ -83,7 +83,8 @@ crossings=(
 
 run() {
   local name="$1" tree="$2" corner="$3" at="$4" bench="$5"
-  local args=(--corner "$corner" --out "$work/$name/$bench")
+  # one core a run: xargs runs the benches side by side
+  local args=(--corner "$corner" --out "$work/$name/$bench" -j 1)
   for setting in ${at//,/ }; do
     # hold is judged at 0.6 V, so it takes only the crossing's process and temperature
     if [ "$bench" = hold ] && [ "${setting%%=*}" = vdd ]; then
@@ -92,7 +93,8 @@ run() {
     args+=(--at "$setting")
   done
   case "$bench" in
-    margins | hold) args+=(--samples 0) ;;
+    # nominal runs only: the mismatch rows stay at the locked corners
+    margins | hold | access | pattern_corner) args+=(--samples 0) ;;
     sense) args+=(--samples 3) ;;
   esac
   echo "crossing $name: $bench"

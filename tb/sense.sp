@@ -267,10 +267,12 @@ let offset = 500*(low_input + high_input)
 
 * run the column
 * Steps of up to 100 ps move the split by under 0.2 mV against 20 ps. The offset runs keep 10 ps,
-* because a longer step there moves the offset by tens of microvolts.
+* because a longer step there moves the offset by tens of microvolts. The column integrates by
+* gear: with the trapezoidal rule, ss sample 118 stopped with a timestep too small as se rose.
 alterparam column = 1
 reset
 save bl blb se q cq0
+option method=gear
 tran 20p 41n 0 100p
 let last = length(time) - 1
 if time[last] lt 40.99e-9

@@ -15,37 +15,46 @@ JURAM is a 16-word by 16-bit SRAM macro on IHP SG13G2 that holds a low-power rad
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads and junction areas, made by `signoff sim signoff/juram.toml BENCH` on 2026-12-24 at the corner named, and repeated by the CI run of `make test`. Rows that the specification calls extracted are judged on the schematic until the array is drawn, and stay on the pending list until then.
+Each figure names its run, made by `signoff sim signoff/juram.toml BENCH` (or `signoff/juram_array.toml`) on 2026-12-24 at the corner named, and repeated by the CI run of `make test`. "Extracted" means the drawn array's extracted netlist (wiring capacitance) with the periphery on its schematic and estimated wire loads. "Schematic" means schematics throughout.
 
 | Row | Figure | Limit | Status | Run |
 |---|---|---|---|---|
-| Standby leakage per bit | 1194 pA | at most 400 pA, extracted | pending, attempt 1 of 3 | `standby`, ff, 1.32 V, 85 C |
-| Standby leakage, stretch | 1194 pA | at most 150 pA | not met (stretch) | `standby`, ff |
-| Leakage against the thin baseline | 0.70 | at most 0.5 | pending, attempt 1 of 3 | `baseline`, ff, 1.32 V, 85 C |
-| Baseline read margin less JURAM's, mean | -1.4 mV | -5 to 5 mV | met | `baseline_match`, tt, 200 samples |
-| Read margin, mean - 4 sigma, worst of 8 points | 91.6 mV (138.6 - 4 x 11.7) | at least 60 mV | met | `margins`, ff, 1.08 V, 85 C, 200 samples |
-| Write trip, mean - 4 sigma, worst of 8 points | 205.8 mV (286.4 - 4 x 20.2) | at least 100 mV | met | `margins`, ss, 1.08 V, -40 C, 200 samples |
-| Hold margin at 0.6 V, mean - 4 sigma, stretch | 231 mV (257.1 - 4 x 6.5), against 0 | recorded only | above zero | `hold`, ss, -40 C, 200 samples |
-| Read access, clock edge to `q` | 5.04 ns | at most 6 ns, extracted | met on the schematic; extracted pending | `access`, ss, 1.08 V, -40 C |
-| Supply power, reads and writes alternating | 0.146 mW | at most 0.5 mW | met | `power`, tt |
-| Pattern, every word | 512 bits | 512 | met | `pattern_full`, tt |
-| Pattern, three words, each corner | 96 bits | 96 | met at tt, ss, ff, sf, fs | `pattern_corner` |
-| Pattern, three words, mismatch | 96 bits in each of 8 samples | 96 | met | `pattern_corner`, ss, 8 samples |
-| Model leakage against the extracted array | none | at most 20% | pending: no model or layout yet | none |
+| Standby leakage per bit | 1148 pA, extracted | at most 400 pA | pending, attempt 2 of 3 | `standby`, ff, 1.32 V, 85 C |
+| Standby leakage, stretch | 1148 pA, extracted | at most 150 pA | not met (stretch) | `standby`, ff |
+| Leakage against the thin baseline | 0.68, schematic | at most 0.5 | pending, attempt 2 of 3 | `baseline`, ff, 1.32 V, 85 C |
+| Baseline read margin less JURAM's, mean | +0.87 mV, schematic | -5 to 5 mV | met | `baseline_match`, tt, 200 samples |
+| Read margin, mean - 4 sigma, worst of 8 points | 84.1 mV (133.1 - 4 x 12.3), schematic | at least 60 mV | met | `margins`, ff, 1.08 V, 85 C, 200 samples |
+| Write trip, mean - 4 sigma, worst of 8 points | 208.6 mV (289.7 - 4 x 20.3), schematic | at least 100 mV | met | `margins`, ss, 1.08 V, -40 C, 200 samples |
+| Hold margin at 0.6 V, mean - 4 sigma, stretch | 227.5 mV (255.8 - 4 x 7.1) against 0, schematic | recorded only | above zero | `hold`, ss, -40 C, 200 samples |
+| Read access, clock edge to `q` | 5.035 ns, extracted | at most 6 ns | met | `access`, ss, 1.08 V, -40 C |
+| Supply power, reads and writes alternating | 0.154 mW, extracted | at most 0.5 mW | met | `power`, tt |
+| Pattern, every word | 512 bits, extracted | 512 | met | `pattern_full`, tt |
+| Pattern, three words, each corner | 96 bits, extracted | 96 | met at tt, ss, ff, sf, fs | `pattern_corner` |
+| Pattern, three words, mismatch | 96 bits in each of 8 samples, extracted | 96 | met | `pattern_corner`, ss, 8 samples |
+| Array read and write, all 256 cells | 0 wrong bits, extracted; smallest split 1185, 966, 1277 mV | 0 | met at tt, ss, ff | `array` (`signoff/juram_array.toml`) |
+| Array DRC and LVS | 0 errors, match | 0, match | met | `signoff run signoff/juram_array.toml` |
+| Model leakage against the extracted array | none | at most 20% | pending: no model yet | none |
 | Sequencer bench failures | 0 | 0 | met | `sequencer` (Icarus) |
 | Sequencer outputs unknown after reset | 0 bits | 0 | met | `sequencer` (Icarus) |
 | Flow setup slack, hold slack, route violations | none | at least 0 ns, 0 ns, at most 0 | pending: no flow script yet | none |
+| Sleep current of the whole macro (project row) | 708 nA (2.77 nA a bit) at ff, 13.3 nA (52 pA a bit) at tt, extracted; the array's own supply draws 183 nA and 5.0 nA of it | recorded only | | `sleep`, ff 1.32 V 85 C and tt |
+| LU.b and wide-metal spaces on the drawn array (project rows) | 0 and 0 | 0 | met by `make rules`; the signoff rows are pending (`tool:`) | `make rules` |
 | Word lines wrong, every address, `wl_en` high and low (project row) | 0 | 0 | met at every corner | `rowdec` |
-| Word-line delay from `wl_en` (project row) | 0.41 ns | at most 0.5 ns | met | `rowdec`, ss |
-| Sense offset sigma (project row) | 6.45 mV | at most 8 mV | met | `sense`, ss, 200 samples |
-| Bitline split at `se`, smallest (project row) | 1025 mV, 986 mV above 6 sigma | at least 48 mV | met | `sense`, ss, 200 samples |
+| Word-line delay from `wl_en` (project row) | 0.462 ns, schematic with the drawn array's 28 fF a line | at most 0.5 ns | met | `rowdec`, ss |
+| Sense offset sigma (project row) | 6.44 mV, schematic | at most 8 mV | met | `sense`, ss, 200 samples |
+| Bitline split at `se`, smallest (project row) | 1008 mV, 970 mV above 6 sigma, schematic | at least 48 mV | met | `sense`, ss, 200 samples |
+
+The drawn cell is 3.21 by 1.52 um (4.88 um2). The array of 16 by 16 cells with its three tie rows is 51.36 by 28.40 um (1459 um2), and 53.82 by 28.40 um (1528.5 um2) with its supply straps, which is the area that `signoff run signoff/juram_array.toml` reports. The attempts on the two leakage rows are recorded in `doc/attempts/`, and `doc/crossings.md` gives each block's shortest bench at the crossings of the ranges.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the co-simulation and runs the full pattern test (every word, both patterns) at tt through `signoff sim`, printing its figures |
-| `make test` | the test command: pytest, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make layout` | draws the array from the cell's sizes in `spice/juram_bitcell.sp` into `build/layout/juram_array.gds` |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn array with `layout/rules.py`, and fails on any violation |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI (over two hours of CPU time: `access` and `pattern_corner` alone took 104 CPU-minutes) |
+| `make test` | the test command: pytest, `make rules`, then `signoff run` on every configuration in `signoff/`, then the pending list |
 
 `.ci/run` installs what the test needs (a Python virtual environment with the packages of `requirements.txt`, and any missing system tool) and calls `make test`.
 
@@ -56,16 +65,17 @@ Every figure is from the schematic with estimated wire loads and junction areas,
 | `signoff` | the project's sign-off: it runs every bench at its corners and samples and holds each figure to the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. |
 | ngspice 45 with the IHP SG13G2 models | all circuit benches |
 | Icarus Verilog 13 | the sequencer bench and the co-simulated pattern |
-| Python 3.11 with numpy, scipy, matplotlib and pytest | measurement code in `juram/`, its tests and the plots |
+| Python 3.11 with numpy, scipy, matplotlib, pytest and klayout | measurement code in `juram/`, the layout script and rule measure in `layout/`, their tests and the plots |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file; `juram_array.sp` is typed out by `scripts/make_array.py` |
+| `layout/` | `juram_array.py`, which draws the cell and tiles the array, `rules.py`, the own rule measure, and the plot script of the layout pictures |
 | `rtl/` | `juram_seq.sv`, the sequencer |
 | `tb/` | the benches, the co-simulation harness and the pattern run |
 | `juram/` | measurement code: butterfly margin and pattern bitline figures |
-| `tests/` | pytest tests and the planted faults |
-| `signoff/` | `juram.toml`, the locked limits and the pending list |
-| `doc/` | datasheet, design review, design notes and plots |
+| `tests/` | pytest tests, the planted faults, and in `tests/cases/` the script that writes the rule measure's test layouts |
+| `signoff/` | `juram.toml` (the macro, kind models), `juram_array.toml` (the drawn array, kind analog), the locked limits and the pending list |
+| `doc/` | datasheet, design review, design notes, the leakage attempts, the crossings and plots |

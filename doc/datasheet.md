@@ -2,7 +2,7 @@
 
 JURAM is a 16-word by 16-bit single-port SRAM macro on IHP SG13G2, built from `sg13_lv` devices for a 1.2 V supply (1.08 V to 1.32 V, -40 C to 85 C). It holds the packet buffer of a low-power radio while the radio sleeps, so its first figure is standby leakage per bit. The 6T cell uses gate length as a sizing variable: a long pull-up, and NMOS devices kept at the minimum length because this kit's NMOS leak more as they get longer.
 
-Every figure below comes from the schematic with estimated wire loads and junction areas, and names the bench and corner that gave it. Benches are run with `signoff sim signoff/juram.toml BENCH --corner CORNER`.
+The array is drawn (`layout/juram_array.py`) and every figure that includes it comes from its extracted netlist, with the periphery on its schematic and estimated wire loads. The cell benches use the schematic cell with the drawn junction areas. Each figure names the bench and corner that gave it. Benches are run with `signoff sim signoff/juram.toml BENCH --corner CORNER`.
 
 ## Pins
 
@@ -44,19 +44,45 @@ A cycle is 10 ns. Times are from the rising `CLK4X` edge that accepts the reques
 
 After reset, `ready` is low until the first rising edge after `rst_n` is released, precharge is on, and `wl_en`, `we` and `se` are low. While idle, precharge stays on. You must hold `req` until it is accepted: a request that is dropped again while `ready` is low is never taken. Read data is valid on `q` at 7.5 ns and stays until the next read's `se`.
 
+## Sleep
+
+While the radio sleeps you stop `CLK4X` and leave every pin at its idle level: precharge on, `wl_en`, `we` and `se` low. The array then holds its data on the full supply. The `sleep` bench holds the whole macro this way with a checkerboard in the array, and splits its supply current by block.
+
+| Block | ff, 1.32 V, 85 C | tt, 1.2 V, 27 C |
+|---|---|---|
+| array (cells' own supply and n-well) | 183.4 nA | 5.02 nA |
+| precharge, with the bitline leakage of cells, write drivers and sense amplifiers | 202.3 nA | 3.28 nA |
+| sense amplifiers | 132.8 nA | 1.96 nA |
+| control buffers | 128.0 nA | 1.79 nA |
+| row decoder | 53.2 nA | 1.13 nA |
+| write drivers | 8.8 nA | 0.11 nA |
+| whole macro | 708.5 nA (2.77 nA a bit) | 13.3 nA (52 pA a bit) |
+
+The array alone, as the specification defines standby leakage (every word line low and the bitlines at the supply), draws 1148 pA a bit at ff (`standby`); in the macro its bitline share is drawn through the precharge devices. The periphery draws about 60% of the sleep current at ff. The figures are from the extracted array with the periphery on its schematic.
+
 ## Cell
 
 | Device | W/L (um) | Reason |
 |---|---|---|
-| pull-up, PMOS | 0.3/0.45 | leakage per unit of drive stops falling beyond about 0.4 um |
-| pull-down, NMOS | 0.28/0.13 | read margin at ff and 85 C; longer NMOS leak more |
-| access, NMOS | 0.2/0.13 | leaks less than a 0.15 um device (narrow-width effect) and drives more |
+| pull-up, PMOS | 0.3/0.45 | a longer or narrower one lowers the tt read margin below what a thin baseline can be matched to |
+| pull-down, NMOS | 0.25/0.13 | the narrowest that keeps that read margin; longer NMOS leak more |
+| access, NMOS | 0.2/0.13 | the least-leaking NMOS width (narrow-width effect) |
 
-The sizing ratio Gamma = (W/L of access)^2 / ((W/L of pull-up)(W/L of pull-down)) of the reference thesis (Study and Development of Low Power Consumption SRAMs on 28 nm FD-SOI CMOS Process, section 3.3.3) is 1.65, with the pull-down stronger than the access device and the access device stronger than the pull-up.
+The sizing ratio Gamma = (W/L of access)^2 / ((W/L of pull-up)(W/L of pull-down)) of the reference thesis (Study and Development of Low Power Consumption SRAMs on 28 nm FD-SOI CMOS Process, section 3.3.3) is 1.85, with the pull-down stronger than the access device and the access device stronger than the pull-up. The sizing is the second of the recorded attempts on the leakage rows (`doc/attempts/leakage_2.md`).
 
 ![Held device current against gate length at ff, 1.32 V, 85 C](cell_leakage.png)
 
-The curves come from the `cell_leakage` bench at ff (plotted by `scripts/plot_cell_leakage.py`). The held cell draws 1198 pA: 497 pA through the pull-down that is off, 423 pA through the access device on its 0 side, 163 pA through the pull-up that is off, and the rest as gate current.
+The curves come from the `cell_leakage` bench at ff (plotted by `scripts/plot_cell_leakage.py`) and were taken with the first cell's widths. The held cell now draws 1152 pA at ff, 1.32 V and 85 C: 461 pA through the pull-down that is off, 423 pA through the access device on its 0 side, 163 pA through the pull-up that is off, and the rest as gate current. It draws 24.4 pA at tt, 1.2 V and 27 C.
+
+## Layout
+
+The cell is drawn under the kit's ordinary logic rules, 3.21 by 1.52 um (4.88 um2). The word line runs on poly across the cell and is strapped on Metal3, the bitlines run on Metal2, vdd on Metal2 and vss on Metal3. The array tiles the cell 16 by 16, mirrored about both axes, with a tie row below row 0, between rows 7 and 8 and above row 15. Each tie row holds substrate ties on `vsub` and n-well ties on `vnw`, apart from the cells' source lines `vss` and `vdd`, so that a later retention supply can move the sources alone. The macro joins them today. The array is 51.36 by 28.40 um, and 53.82 by 28.40 um (1528.5 um2) with its supply straps.
+
+![The drawn cell](juram_bitcell_layout.png)
+
+![A corner of the array, with the bottom tie row](juram_array_corner.png)
+
+The pictures are drawn by `layout/plot_layout.py` from the GDS that `make layout` writes. The extraction gives 8.5 to 8.8 fF of wiring a bitline and about 20 fF a word line. `signoff run signoff/juram_array.toml` finds zero DRC errors and an LVS match, and `make rules` finds no LU.b or wide-metal violation.
 
 ## Characteristics
 

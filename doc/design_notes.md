@@ -109,3 +109,11 @@ On the extracted array the `sleep` bench's operating point, held to the checkerb
 ## The analog clock edge set the pattern benches' step
 
 In the co-simulated benches about half the time points went to the edges of the 400 MHz clock, which the bench made as an analog pulse through 50 ohm and 80 fF, only to turn it back into a digital signal for the sequencer at once. The clock reaches no transistor, so it is now made digital by a `d_osc` with the same edges (rising at 1.275 ns and every 2.5 ns after). `access` times from an undriven analog copy of that clock, which crosses half supply at the same instants. Every deck also lets its steps grow to 400 ps between operations, where the 100 ps print step had capped them. On the extracted array `pattern_corner` fell from 540 to 249 CPU-s at ss and from 419 to 286 CPU-s at tt. The smallest split moved by 0.2 mV at most, the bitline residual by 0.01 mV, and read access at ss by 2 ps (5.037 to 5.035 ns).
+
+## A sense sample stopped as se rose
+
+The CI run of 1cab6f6 failed because `sense` sample 118 at ss stopped its column run with "timestep too small" at 4.95 ns, as se rose, so neither sense row had a figure. The sample's offset search had finished. The column run now integrates by gear (`option method=gear` before its transient), as the tool notes advise for SG13G2 MOS transients; sample 118 then reads a split of 1055.8 mV, as it does with 50 ps steps (1055.9 mV) or a relative tolerance of 1e-4 (1055.8 mV). All 200 samples pass: sigma 6.44 mV (unchanged), smallest split 1008.1 mV against 1012.9 mV before, in 10.1 CPU-min (`signoff sim signoff/juram.toml sense --corner ss`, 2026-12-24).
+
+## A co-simulation stepped back at a crossing
+
+At the crossing ff, 1.32 V, 85 C with the wiring scaled by 0.8, `pattern_corner` read 96 of 96 bits, but `d_cosim` printed "time reversal" twice, each as `wl_en` rose: a SPICE step that ended past the clock edge had already run Icarus forward, and the shortened step that followed did not converge, so SPICE fell back 78 ps (and 108 ps) behind Icarus. The sequencer's outputs still land at the right time, since `d_cosim` schedules them from Icarus's own time, but an input in that gap would reach Icarus late, so the run has no figure. With steps of at most 200 ps there is no reversal (96 of 96, 592 CPU-s); `method=gear` made four. The locked decks keep 400 ps steps, with which every locked run passes, and the case is on the pending list (`make crossings`, 2026-12-24).
