@@ -18,8 +18,11 @@ save v(xmacro.se_i) v(xmacro.wl_en_i)
 foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xmacro.bl{$column}) v(xmacro.blb{$column})
 end
-* let steps grow to 400 ps between operations, since the print step alone would cap them at 100 ps
-tran 100p 240n 0 400p
+* steps of up to 200 ps between operations
+* At 400 ps the ff run printed co-simulation time reversals and the fs run stopped with a
+* timestep too small; at 100 ps the ff run stopped at 0.97 ns. 200 ps passes at all five
+* corners and in the eight ss samples.
+tran 100p 240n 0 200p
 
 * count the good bits, only once the run is done
 let last = length(time) - 1

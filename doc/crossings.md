@@ -39,7 +39,7 @@ The co-simulated benches run nominal, without mismatch (`--samples 0`), on the e
 | tt, 1.2 V, -40 C | 4.555 ns | 96, 1172.8 mV, 0.83 mV |
 | tt, 1.2 V, 85 C | 4.570 ns | 96, 1162.1 mV, 0.66 mV |
 | ss, 1.08 V, -40 C, wiring x 1.2 | 5.036 ns | 96, 1024.8 mV, 0.83 mV |
-| ff, 1.32 V, 85 C, wiring x 0.8 | 4.292 ns | no figure: see below |
+| ff, 1.32 V, 85 C, wiring x 0.8 | 4.292 ns | 96, 1306.3 mV, 0.60 mV (200 ps steps; see below) |
 
 Read access stays under the 6 ns limit at every crossing; the slowest is the locked ss corner itself (5.035 ns), and 20% more wiring adds under 1 ps there, because `se` is timed by the sequencer and the bitlines have swung far by then. The pattern reads back every bit at every crossing.
 
@@ -47,8 +47,8 @@ Read access stays under the 6 ns limit at every crossing; the slowest is the loc
 
 | Crossing and bench | What happened | Runs that read it | Status |
 |---|---|---|---|
-| `pattern_corner`, ff, 1.32 V, 85 C, wiring x 0.8 | The run finished and read 96 of 96 bits, but `d_cosim` printed two time reversals (SPICE time stepped back 78 ps behind Icarus at 50.025 ns, and 108 ps at 110.025 ns, both as `wl_en` rose), so `signoff sim` took no figure. With steps of at most 200 ps instead of 400 ps the same run reads 96 of 96, smallest split 1306.3 mV, residual 0.60 mV, with no reversal, in 592 CPU-s; with `method=gear` it printed four reversals (712 CPU-s). | `signoff sim signoff/juram.toml pattern_corner --corner ff --at vdd=1.32 --at temp=85 --samples 0` in the scaled copy, once per setting, 2026-12-24 | listed in `signoff/pending` (`crossing-cosim-reversal`); the locked decks keep 400 ps steps, with which every locked run passes |
-| `pattern_corner` with mismatch, ss, 1.32 V, -40 C | An earlier run of this page took 8 mismatch samples at this crossing; samples 2, 4 and 8 stopped with "timestep too small" at 3.17 ns. Sample 2 read 96 of 96 with `method=gear` (389 CPU-s) and with 200 ps steps (309 CPU-s). The table above takes the crossings nominal, as the issue asks, and mismatch stays at the locked corners, where 8 samples at ss pass. | `signoff sim ... pattern_corner --corner ss --at vdd=1.32 --at temp=-40 --samples 8`, 2026-12-24 | listed in `signoff/pending` with the row above |
+| `pattern_corner`, ff, 1.32 V, 85 C, wiring x 0.8 | With steps of up to 400 ps the run read 96 of 96 bits, but `d_cosim` printed two time reversals (SPICE time stepped back 78 ps behind Icarus at 50.025 ns, and 108 ps at 110.025 ns, both as `wl_en` rose), so `signoff sim` took no figure. With steps of up to 200 ps it reads 96 of 96, smallest split 1306.3 mV, residual 0.60 mV, with no reversal, in 592 CPU-s; with `method=gear` it printed four reversals (712 CPU-s). The same fault then showed at the locked ff and fs corners in a CI run, and `pattern_corner` now takes 200 ps steps (design notes, "A co-simulation stepped back"). | `signoff sim signoff/juram.toml pattern_corner --corner ff --at vdd=1.32 --at temp=85 --samples 0` in the scaled copy, once per setting, 2026-12-24 | mended; the other rows of this table were run with 400 ps steps and were not run again |
+| `pattern_corner` with mismatch, ss, 1.32 V, -40 C | An earlier run of this page took 8 mismatch samples at this crossing with 400 ps steps; samples 2, 4 and 8 stopped with "timestep too small" at 3.17 ns. Sample 2 read 96 of 96 with `method=gear` (389 CPU-s) and with 200 ps steps (309 CPU-s); samples 4 and 8 were not run again. The table above takes the crossings nominal, and mismatch stays at the locked corners, where 8 samples at ss pass. | `signoff sim ... pattern_corner --corner ss --at vdd=1.32 --at temp=-40 --samples 8`, 2026-12-24 | listed in `signoff/pending` (`crossing-mismatch`) |
 
 The sense figures above were run before the `sense` column run changed to gear integration (see the design notes, "A sense sample stopped as se rose"); the offset search, which gives the offsets, did not change.
 

@@ -114,6 +114,6 @@ In the co-simulated benches about half the time points went to the edges of the 
 
 The CI run of 1cab6f6 failed because `sense` sample 118 at ss stopped its column run with "timestep too small" at 4.95 ns, as se rose, so neither sense row had a figure. The sample's offset search had finished. The column run now integrates by gear (`option method=gear` before its transient), as the tool notes advise for SG13G2 MOS transients; sample 118 then reads a split of 1055.8 mV, as it does with 50 ps steps (1055.9 mV) or a relative tolerance of 1e-4 (1055.8 mV). All 200 samples pass: sigma 6.44 mV (unchanged), smallest split 1008.1 mV against 1012.9 mV before, in 10.1 CPU-min (`signoff sim signoff/juram.toml sense --corner ss`, 2026-12-24).
 
-## A co-simulation stepped back at a crossing
+## A co-simulation stepped back
 
-At the crossing ff, 1.32 V, 85 C with the wiring scaled by 0.8, `pattern_corner` read 96 of 96 bits, but `d_cosim` printed "time reversal" twice, each as `wl_en` rose: a SPICE step that ended past the clock edge had already run Icarus forward, and the shortened step that followed did not converge, so SPICE fell back 78 ps (and 108 ps) behind Icarus. The sequencer's outputs still land at the right time, since `d_cosim` schedules them from Icarus's own time, but an input in that gap would reach Icarus late, so the run has no figure. With steps of at most 200 ps there is no reversal (96 of 96, 592 CPU-s); `method=gear` made four. The locked decks keep 400 ps steps, with which every locked run passes, and the case is on the pending list (`make crossings`, 2026-12-24).
+At the crossing ff, 1.32 V, 85 C with the wiring scaled by 0.8, `pattern_corner` read 96 of 96 bits, but `d_cosim` printed "time reversal" twice, each as `wl_en` rose: a SPICE step that ended past the clock edge had already run Icarus forward, and the shortened step that followed did not converge, so SPICE fell back 78 ps (and 108 ps) behind Icarus. The sequencer's outputs still land at the right time, since `d_cosim` schedules them from Icarus's own time, but an input in that gap would reach Icarus late, so the run has no figure. The CI run of a clean clone of 8eb2523 then met the same at the locked corners: five reversals at ff, and at fs a stop with a timestep too small at 6.1 ns; each repeated when run again alone, so the runs are repeatable and were never run at ff and fs with 400 ps steps before. With the print step as the only cap (100 ps), with or without the analog clock, ff stopped at 0.97 ns; `method=gear` gave four reversals at the crossing, and the default solver instead of KLU ran far slower. `pattern_corner` now takes steps of up to 200 ps: it passes at all five locked corners (ff 569, fs 506, tt 574, sf 579 CPU-s, seven runs sharing the cores), in the eight ss samples, and at the crossing (592 CPU-s). `pattern_full`, `access` and `power`, each run at one corner, pass with 400 ps steps and keep them.
