@@ -24,7 +24,7 @@ Each figure names its run, made by `signoff sim signoff/juram.toml BENCH` (or `s
 | Leakage against the thin baseline | 0.68, schematic | at most 0.5 | pending, attempt 2 of 3 | `baseline`, ff, 1.32 V, 85 C |
 | Baseline read margin less JURAM's, mean | +0.87 mV, schematic | -5 to 5 mV | met | `baseline_match`, tt, 200 samples |
 | Read margin, mean - 4 sigma, worst of 8 points | 84.1 mV (133.1 - 4 x 12.3), schematic | at least 60 mV | met | `margins`, ff, 1.08 V, 85 C, 200 samples |
-| Write trip, mean - 4 sigma, worst of 8 points | 208.6 mV (289.7 - 4 x 20.3), schematic | at least 100 mV | met | `margins`, ss, 1.08 V, -40 C, 200 samples |
+| Write trip, mean - 4 sigma, worst of 8 points | 208.4 mV (289.4 - 4 x 20.3), schematic | at least 100 mV | met | `margins`, ss, 1.08 V, -40 C, 200 samples |
 | Hold margin at 0.6 V, mean - 4 sigma, stretch | 227.5 mV (255.8 - 4 x 7.1) against 0, schematic | recorded only | above zero | `hold`, ss, -40 C, 200 samples |
 | Read access, clock edge to `q` | 5.035 ns, extracted | at most 6 ns | met | `access`, ss, 1.08 V, -40 C |
 | Supply power, reads and writes alternating | 0.154 mW, extracted | at most 0.5 mW | met | `power`, tt |

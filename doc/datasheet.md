@@ -86,59 +86,65 @@ The pictures are drawn by `layout/plot_layout.py` from the GDS that `make layout
 
 ## Characteristics
 
-Limits are the specification's. Margins are over 200 mismatch samples at 1.08 V.
+Limits are the specification's. Every figure is from the CI run of a clean clone (see Bench run times), which ran `signoff run signoff/juram.toml`, except where a row names another run. Margins are over 200 mismatch samples at 1.08 V, on the schematic cell with the drawn junction areas. "Extracted" means the drawn array's extracted netlist with the periphery on its schematic.
 
 | Characteristic | Condition | Value | Limit | Bench |
 |---|---|---|---|---|
-| Standby leakage per bit | ff, 1.32 V, 85 C | 1194 pA | at most 400 pA (stretch 150 pA) | `standby` |
-| Leakage against the thin baseline | ff, 1.32 V, 85 C | 0.70 (1198 pA against 1705 pA) | at most 0.5 | `baseline` |
-| Read margin, mean / sigma / mean - 4 sigma | ss, -40 C | 242.6 / 11.5 / 196.7 mV | mean - 4 sigma at least 60 mV | `margins` |
-| | ss, 85 C | 206.5 / 11.5 / 160.5 mV | | |
-| | ff, -40 C | 186.3 / 11.7 / 139.7 mV | | |
-| | ff, 85 C | 138.6 / 11.7 / 91.6 mV | | |
-| | sf, -40 C | 237.0 / 11.6 / 190.6 mV | | |
-| | sf, 85 C | 198.1 / 11.5 / 152.0 mV | | |
-| | fs, -40 C | 193.6 / 11.5 / 147.5 mV | | |
-| | fs, 85 C | 147.8 / 11.6 / 101.4 mV | | |
-| Write trip, mean / sigma / mean - 4 sigma | ss, -40 C | 286.4 / 20.2 / 205.8 mV | mean - 4 sigma at least 100 mV | `margins` |
-| | ss, 85 C | 339.4 / 19.7 / 260.6 mV | | |
-| | ff, -40 C | 377.2 / 19.7 / 298.5 mV | | |
-| | ff, 85 C | 435.4 / 19.8 / 356.1 mV | | |
-| | sf, -40 C | 289.9 / 19.9 / 210.2 mV | | |
-| | sf, 85 C | 343.1 / 19.6 / 264.9 mV | | |
-| | fs, -40 C | 373.6 / 19.9 / 294.2 mV | | |
-| | fs, 85 C | 431.4 / 19.7 / 352.6 mV | | |
-| Hold margin at 0.6 V, mean / sigma / mean - 4 sigma | ss, -40 C | 257.1 / 6.5 / 231 mV, above zero | recorded (stretch) | `hold` |
-| Read access, clock edge to `q` at half supply | ss, 1.08 V, -40 C | 5.04 ns | at most 6 ns | `access` |
-| Supply power, reads and writes alternating at 100 MHz | tt | 0.146 mW | at most 0.5 mW | `power` |
-| Bits read back right, every word | tt | 512 of 512 | 512 | `pattern_full` |
-| Bits read back right, words 0, 7 and 15 | tt, ss, ff, sf, fs | 96 of 96 at each | 96 | `pattern_corner` |
-| | ss, 8 mismatch samples | 96 of 96 in each | 96 | `pattern_corner` |
-| Smallest bitline split at `se` in a checked read | tt / ss / ff / sf / fs | 1181 / 1051 / 1310 / 1063 / 1031 mV | | `pattern_corner` |
-| Bitline difference as `wl_en` rises in a checked read | worst corner (ff) | 0.44 mV | within the 10 mV precharge budget | `pattern_corner` |
-| | ss, worst of 8 mismatch samples | 1.28 mV | within the 10 mV precharge budget | `pattern_corner` |
-| Sense amplifier offset sigma | ss, 200 samples | 6.45 mV | project row: at most 8 mV | `sense` |
-| Word-line delay from `wl_en` | ss | 0.41 ns | project row: at most 0.5 ns | `rowdec` |
+| Standby leakage per bit | ff, 1.32 V, 85 C | 1148 pA, extracted (1147 pA on the schematic) | at most 400 pA (stretch 150 pA): missed, attempt 2 of 3 | `standby` |
+| Leakage against the thin baseline | ff, 1.32 V, 85 C | 0.68 (1152 pA against 1690 pA a held cell) | at most 0.5: missed, attempt 2 of 3 | `baseline` |
+| Baseline read margin less JURAM's, mean | tt, 200 samples | +0.87 mV | -5 to 5 mV | `baseline_match` |
+| Read margin, mean / sigma / mean - 4 sigma | ss, -40 C | 239.4 / 11.9 / 191.9 mV | mean - 4 sigma at least 60 mV | `margins` |
+| | ss, 85 C | 202.6 / 11.9 / 154.9 mV | | |
+| | ff, -40 C | 181.8 / 12.1 / 133.3 mV | | |
+| | ff, 85 C | 133.1 / 12.3 / 84.1 mV | | |
+| | sf, -40 C | 233.9 / 12.0 / 185.9 mV | | |
+| | sf, 85 C | 194.3 / 12.0 / 146.3 mV | | |
+| | fs, -40 C | 189.2 / 12.0 / 141.4 mV | | |
+| | fs, 85 C | 142.6 / 12.1 / 94.2 mV | | |
+| Write trip, mean / sigma / mean - 4 sigma | ss, -40 C | 289.4 / 20.3 / 208.4 mV | mean - 4 sigma at least 100 mV | `margins` |
+| | ss, 85 C | 342.8 / 19.8 / 263.6 mV | | |
+| | ff, -40 C | 380.1 / 19.8 / 300.9 mV | | |
+| | ff, 85 C | 439.4 / 20.0 / 359.4 mV | | |
+| | sf, -40 C | 292.8 / 20.0 / 212.6 mV | | |
+| | sf, 85 C | 346.5 / 19.7 / 267.8 mV | | |
+| | fs, -40 C | 376.7 / 20.0 / 296.8 mV | | |
+| | fs, 85 C | 435.3 / 19.9 / 355.8 mV | | |
+| Hold margin at 0.6 V, mean / sigma / mean - 4 sigma | ss, -40 C | 255.8 / 7.1 / 227.5 mV, above zero | recorded (stretch) | `hold` |
+| Held cell current | ff, 1.32 V, 85 C | 1152 pA | recorded | `standby` |
+| Read access, clock edge to `q` at half supply | ss, 1.08 V, -40 C | 5.035 ns, extracted | at most 6 ns | `access` |
+| Supply power, reads and writes alternating at 100 MHz | tt | 0.154 mW, extracted | at most 0.5 mW | `power` |
+| Bits read back right, every word | tt | 512 of 512, extracted | 512 | `pattern_full` |
+| Bits read back right, words 0, 7 and 15 | tt, ss, ff, sf, fs | 96 of 96 at each, extracted | 96 | `pattern_corner` |
+| | ss, 8 mismatch samples | 96 of 96 in each, extracted | 96 | `pattern_corner` |
+| Smallest bitline split at `se` in a checked read | tt / ss / ff / sf / fs | 1167.3 / 1026.6 / 1302.9 / 1049.0 / 1014.0 mV | | `pattern_corner` |
+| Bitline difference as `wl_en` rises in a checked read | worst corner (ss) | 0.78 mV | within the 10 mV precharge budget | `pattern_corner` |
+| | ss, worst of 8 mismatch samples | 1.35 mV | within the 10 mV precharge budget | `pattern_corner` |
+| Sleep current of the whole macro | ff, 1.32 V, 85 C / tt | 708.4 nA / 13.3 nA, extracted | project row, recorded | `sleep` |
+| Sense amplifier offset sigma | ss, 200 samples | 6.44 mV | project row: at most 8 mV | `sense` |
+| Smallest bitline split in the sense column run | ss, 200 samples | 1008.1 mV, 969.4 mV above 6 sigma | project row: at least 48 mV | `sense` |
+| Word-line delay from `wl_en` | ss, with the drawn array's word-line load | 0.462 ns | project row: at most 0.5 ns | `rowdec` |
+| Array read and write, all 256 cells | tt / ss / ff | 0 wrong bits, smallest split 1185.4 / 966.0 / 1276.6 mV, extracted | 0 | `array` (`signoff/juram_array.toml`) |
 
-The bitlines swing nearly to 0 V in a read, because the cell reads with about 20 uA at ss and the word line is open for 2.5 ns. Precharge then has 5 ns to restore them, and it leaves under 1 mV of difference at the five corners, and at most 1.28 mV in the 8 mismatch samples, as the next word line opens. When `pc_b` releases, its gate kicks both bitlines about 35 to 42 mV above the supply (`precharge_droop_mv` is negative); the kick is common to both lines, so the sense amplifier does not see it.
+The bitlines swing nearly to 0 V in a read, because the cell reads with about 20 uA at ss and the word line is open for 2.5 ns. Precharge then has 5 ns to restore them, and it leaves under 1 mV of difference at the five corners, and at most 1.35 mV in the 8 mismatch samples, as the next word line opens. When `pc_b` releases, its gate kicks both bitlines about 31 to 39 mV above the supply (`precharge_droop_mv` is negative); the kick is common to both lines, so the sense amplifier does not see it.
 
 ## Bench run times
 
-Wall times of the design runs on 8 cores, each shared with other simulations (one ngspice thread a run).
+You can read what each bench costs in the CI run of a clean clone of commit 640caab (`.ci/run` with an empty HOME, 8 cores, one ngspice thread a run). Times come from the run folders that `signoff run` writes; a run's time is from its deck being written to its log closing, with the runs sharing the cores, so it is close to its CPU time.
 
-| Bench | Runs | Wall time |
-|---|---|---|
-| `pattern_full` | tt, 980 ns | 39 min 25 s, with four other simulations running |
-| `pattern_corner` | 5 corners and 8 samples at ss, 240 ns each, 4 at a time | 34 min 12 s (9 min for one run) |
-| `sense` | ss, 200 samples, 2 at a time | 49 min 56 s |
-| `margins` | 8 points of 200 samples, 3 at a time | 9 min 6 s |
-| `power` | tt, 190 ns | 7 min 56 s |
-| `access` | ss, 80 ns | 3 min 7 s |
-| `baseline_match` | tt, 200 samples, 3 at a time | 50 s |
-| `hold` | ss, 200 samples, 3 at a time | 48 s |
-| `rowdec` | 5 corners | 53 s |
-| `standby` | ff | 29 s |
-| `baseline` | ff | 1 s |
-| `sequencer` | Icarus | under 1 s |
+| Bench | Runs | Sum of run times | Wall time of the bench |
+|---|---|---|---|
+| `pattern_corner` | 5 corners and 8 samples at ss, 240 ns each, steps up to 200 ps | 114.8 min | 21.2 min |
+| `pattern_full` | tt, 980 ns | 32.5 min | 32.5 min |
+| `margins` | 8 points of 200 samples, read and write | 27.4 min | 4.6 min |
+| `sense` | ss, 200 samples | 19.7 min | 3.9 min |
+| `array` (`signoff/juram_array.toml`) | tt, ss, ff, 256 cells written twice and read | 13.2 min | 4.5 min |
+| `power` | tt, 190 ns | 7.0 min | 7.0 min |
+| `sleep` | ff and tt | 6.1 min | 4.6 min |
+| `access` | ss, 80 ns | 3.5 min | 3.5 min |
+| `baseline_match` | tt, 200 samples | 2.6 min | 0.5 min |
+| `hold` | ss, 200 samples | 1.6 min | 0.3 min |
+| `standby` | ff | 1.4 min | 1.4 min |
+| `rowdec` | 5 corners | 1.1 min | 0.5 min |
+| `baseline`, `cell_leakage`, `sequencer`, `rules` | one each | under 0.1 min each | |
 
-The whole CI run, `.ci/run` on a clean clone of commit 01dad9b with an empty HOME and 8 cores, took 36 min 25 s of wall time and 263 CPU-minutes. Of that, `signoff run` spent 35 min 46 s on the benches (2146 s) and 14 s on the two planted faults; every figure it printed, and the splits and residuals of `pattern_corner`, match the figures of this datasheet.
+The whole run took 44 min 38 s of wall time and 239 min 9 s of user time (3 min 19 s system), and ended with exit code 0: SIGNOFF OPEN for `juram` and for `juram_array`, with every open item on the pending list. `signoff run signoff/juram.toml` started the co-simulated benches first and finished about 38 minutes in; `pattern_full`, one run of 32.5 minutes, sets its length. The aims of 180 CPU-minutes and 30 minutes of wall time are missed: the 200 ps steps that `pattern_corner` needs (design notes, "A co-simulation stepped back") doubled its time.

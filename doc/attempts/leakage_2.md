@@ -52,6 +52,8 @@ All figures are from the schematic with estimated wire loads, run with `signoff 
 | Write trip, mean - 4 sigma, worst of 8 points | 208.6 mV (289.7 - 4 x 20.3, ss, -40 C) | 205.8 mV | at least 100 mV | `margins`, 200 samples |
 | Hold margin at 0.6 V, mean - 4 sigma | 227.5 mV (255.8 - 4 x 7.1, ss, -40 C) | 231 mV | above zero (stretch) | `hold`, 200 samples |
 
+Once the drawn junction areas went into the schematic cell, the CI run of a clean clone of 640caab read the write trip at 208.4 mV (289.4 - 4 x 20.3, ss, -40 C), and the same read margin, hold margin, ratio and baseline gap as this table; it read standby on the extracted array, at 1147.7 pA.
+
 The gain is the same at every corner: 4% at ff and 85 C, 6% at tt and 27 C, and 3% at ss and 125 C. No fast-corner gain was bought with a worse typical figure.
 
 ## Result
