@@ -53,7 +53,7 @@ The drawn cell is 3.21 by 1.52 um (4.88 um2). The array of 16 by 16 cells with i
 | `make sim` | builds the co-simulation and runs the full pattern test (every word, both patterns) at tt through `signoff sim`, printing its figures |
 | `make layout` | draws the array from the cell's sizes in `spice/juram_bitcell.sp` into `build/layout/juram_array.gds` |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn array with `layout/rules.py`, and fails on any violation |
-| `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI (over two hours of CPU time: `access` and `pattern_corner` alone took 104 CPU-minutes) |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI (`access` and `pattern_corner` alone took 104 CPU-minutes on 2026-12-24, before `pattern_corner` went to 200 ps steps; the other benches were not timed) |
 | `make test` | the test command: pytest, `make rules`, then `signoff run` on every configuration in `signoff/`, then the pending list |
 
 `.ci/run` installs what the test needs (a Python virtual environment with the packages of `requirements.txt`, and any missing system tool) and calls `make test`.

@@ -116,4 +116,4 @@ The CI run of 1cab6f6 failed because `sense` sample 118 at ss stopped its column
 
 ## A co-simulation stepped back
 
-At the crossing ff, 1.32 V, 85 C with the wiring scaled by 0.8, `pattern_corner` read 96 of 96 bits, but `d_cosim` printed "time reversal" twice, each as `wl_en` rose: a SPICE step that ended past the clock edge had already run Icarus forward, and the shortened step that followed did not converge, so SPICE fell back 78 ps (and 108 ps) behind Icarus. The sequencer's outputs still land at the right time, since `d_cosim` schedules them from Icarus's own time, but an input in that gap would reach Icarus late, so the run has no figure. The CI run of a clean clone of 8eb2523 then met the same at the locked corners: five reversals at ff, and at fs a stop with a timestep too small at 6.1 ns; each repeated when run again alone, so the runs are repeatable and were never run at ff and fs with 400 ps steps before. With the print step as the only cap (100 ps), with or without the analog clock, ff stopped at 0.97 ns; `method=gear` gave four reversals at the crossing, and the default solver instead of KLU ran far slower. `pattern_corner` now takes steps of up to 200 ps: it passes at all five locked corners (ff 569, fs 506, tt 574, sf 579 CPU-s, seven runs sharing the cores), in the eight ss samples, and at the crossing (592 CPU-s). `pattern_full`, `access` and `power`, each run at one corner, pass with 400 ps steps and keep them.
+At the crossing ff, 1.32 V, 85 C with the wiring scaled by 0.8, `pattern_corner` read 96 of 96 bits, but `d_cosim` printed "time reversal" twice, each as `wl_en` rose: a SPICE step that ended past the clock edge had already run Icarus forward, and the shortened step that followed did not converge, so SPICE fell back 78 ps (and 108 ps) behind Icarus. The sequencer's outputs still land at the right time, since `d_cosim` schedules them from Icarus's own time, but an input in that gap would reach Icarus late, so the run has no figure. The CI run of a clean clone of 8eb2523 then met the same at the locked corners: five reversals at ff, and at fs a stop with a timestep too small at 6.1 ns; each repeated when run again outside CI, so these runs are repeatable; no earlier record of runs at ff and fs with 400 ps steps was kept. With the print step as the only cap (100 ps), with or without the analog clock, ff stopped at 0.97 ns; `method=gear` gave four reversals at the crossing, and the default solver instead of KLU ran far slower. `pattern_corner` now takes steps of up to 200 ps: it passes at all five locked corners (ff 569, fs 506, tt 574, sf 579 CPU-s, seven runs sharing the cores), in the eight ss samples, and at the crossing (592 CPU-s). `pattern_full`, `access` and `power`, each run at one corner, pass with 400 ps steps and keep them.
