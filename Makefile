@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 JOBS ?= 3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all array layout rules cosim sim test pytest signoff pending crossings plots clean
+.PHONY: all array layout rules cosim flow sim test pytest signoff pending crossings sweeps leakage-sweep failure-sweep plots timing-diagram clean
 
 all: array cosim layout
 
@@ -35,6 +35,10 @@ $(COSIM_RUNS:%=build/cosim/pattern_%.vvp): build/cosim/pattern_%.vvp: $(COSIM_SO
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -s juram_pattern -Pjuram_pattern.RUN='"$*"' -o $@ $(COSIM_SOURCES)
 
+# sequencer through the stock flow, and the co-simulation's delays from its routed result
+flow:
+	flow/run_flow.sh --write-delays tb/seq_delays.inc
+
 # full pattern test at tt
 sim: all
 	$(SIGNOFF) sim signoff/juram.toml pattern_full --corner tt
@@ -54,13 +58,29 @@ signoff:
 crossings: all
 	JOBS=$(JOBS) scripts/crossings.sh
 
+# sweeps too long for CI, recorded in doc/
+sweeps: leakage-sweep failure-sweep
+
+# held-cell leakage per bit against temperature, every corner at its own supply
+leakage-sweep:
+	$(PYTHON) scripts/leakage_vs_temperature.py --workdir build/model_sweeps \
+	  --table doc/leakage_vs_temperature.md --plot doc/leakage_vs_temperature.png
+
+# failure probability and cell margins against supply, every corner, both temperature ends
+failure-sweep:
+	$(PYTHON) scripts/failure_sweep.py --jobs $(JOBS)
+
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 # datasheet curves, from the last runs under build/signoff
-plots:
+plots: timing-diagram
 	$(PYTHON) scripts/plot_cell_leakage.py build/signoff/juram.sim.cell_leakage/spec/cell_leakage/ff/run.log doc/cell_leakage.png
+
+# one write and one read through the sequencer in Icarus, with the measured read access
+timing-diagram:
+	$(PYTHON) scripts/plot_timing.py --workdir build/timing --output doc/timing.png
 
 clean:
 	rm -rf build

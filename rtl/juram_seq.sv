@@ -16,14 +16,29 @@ module juram_seq (
   output logic [15:0] d
 );
 
+  // release reset on a rising edge
+  // Reset asserts at once but ends only through two flip-flops, so a release at any phase of clk
+  // reaches every register on the same edge and never within its recovery or removal window.
+  logic [1:0] reset_sync;
+  logic       core_rst_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= '0;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign core_rst_n = reset_sync[1];
+
   // Rising edges since acceptance. It comes out of reset at 3 so that the first rising edge
-  // after reset raises ready.
+  // after the synchronised release raises ready.
   logic [1:0] step;
   logic       write_cycle;
 
   // accept a request and step through the cycle
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
       ready       <= 1'b0;
       step        <= 2'd3;
       write_cycle <= 1'b0;
@@ -50,8 +65,8 @@ module juram_seq (
 
   // drive the word line, write and sense phases
   // Precharge turns back on at 5 ns, so se falls at 6.25 ns onto bitlines that are held high.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
       wl_en <= 1'b0;
       we    <= 1'b0;
       se    <= 1'b0;

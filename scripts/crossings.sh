@@ -9,9 +9,9 @@ only="${ONLY:-}"
 rm -rf "$work/tree_"*
 mkdir -p "$work"
 
-# Flip-flop clock-to-output delay of the bridges, by process: the slow Liberty file for
-# ss, sf and fs, the typical for tt and the fast for ff, whatever the crossing's supply.
-declare -A delay=([ss]=0.43n [sf]=0.43n [fs]=0.43n [tt]=0.29n [ff]=0.2n)
+# Routed sequencer's clock-to-output delay of the bridges, by process: the slow Liberty file
+# for ss, sf and fs, the typical for tt and the fast for ff, whatever the crossing's supply.
+declare -A delay=([ss]={seq_delay_slow} [sf]={seq_delay_slow} [fs]={seq_delay_slow} [tt]={seq_delay_typical} [ff]={seq_delay_fast})
 
 # copy the project once per process, with that process's bridge delay
 # The locked corners key the delay on the supply, which a crossing moves apart from the process.

@@ -17,7 +17,7 @@ set num_threads=1
 save v(vdd) v(clk) v(done) v(mark) v(good0) v(good1) v(good2) v(good3) v(good4) v(good5) v(good6) v(good7) v(good8) v(good9)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 * let steps grow to 400 ps between operations, since the print step alone would cap them at 100 ps
-tran 100p 80n 0 400p
+tran 100p 85n 0 400p
 
 * both timed reads must read back right
 let last = length(time) - 1

@@ -3,10 +3,12 @@
 .include juram_bench_inverter.inc
 
 * sequencer clock-to-output delay
-* The locked corners tie the Liberty file to the supply: the slow file for ss, sf and fs at
-* 1.08 V, the typical file for tt at 1.2 V and the fast file for ff at 1.32 V, so the supply
-* picks the sg13g2_dfrbp_1 delay.
-.param logic_delay={vdd < 1.1 ? 0.43n : (vdd < 1.26 ? 0.29n : 0.2n)}
+* The routed sequencer's latest clock-to-output at each Liberty corner comes from the flow, with
+* its clock tree and output buffers. The locked corners tie the Liberty file to the supply: the
+* slow file for ss, sf and fs at 1.08 V, the typical file for tt at 1.2 V and the fast file for
+* ff at 1.32 V, so the supply picks the delay.
+.include seq_delays.inc
+.param logic_delay={vdd < 1.1 ? seq_delay_slow : (vdd < 1.26 ? seq_delay_typical : seq_delay_fast)}
 
 * supplies
 * The macro has a source of its own, so its current excludes the bench drivers and loads.

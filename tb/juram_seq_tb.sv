@@ -25,6 +25,7 @@ module juram_seq_tb;
   int          failures = 0;
   int          checks = 0;
   logic [24:0] unknown_seen = '0;
+  logic [24:0] phase_unknown = '0;
   bit          reset_applied = 1'b0;
 
   task automatic fail(input string what);
@@ -103,7 +104,14 @@ module juram_seq_tb;
       fail("se fell while precharge was off, so the sense nodes share charge with floating bitlines");
 
   // reference schedule, in half periods since acceptance; 8 means idle
+  // After a release the synchroniser takes two rising edges, and the third raises ready. A release
+  // that falls exactly on a rising edge may or may not count that edge, so the check after the
+  // second edge takes whichever the sequencer did.
   int          half_steps = 8;
+  int          sync_edges = 2;
+  realtime     release_time = -1;
+  bit          release_on_edge = 1'b0;
+  bit          release_undecided = 1'b0;
   bit          ref_ready = 1'b0;
   bit          ref_fresh = 1'b0;
   bit          ref_write = 1'b0;
@@ -117,6 +125,7 @@ module juram_seq_tb;
 
   always @(negedge rst_n) begin
     half_steps = 8;
+    sync_edges = 0;
     ref_ready = 1'b0;
     ref_fresh = 1'b1;
     ref_write = 1'b0;
@@ -125,9 +134,18 @@ module juram_seq_tb;
     reset_applied = 1'b1;
   end
 
+  function automatic bit at_release();
+    return $realtime > release_time - 0.0005 && $realtime < release_time + 0.0005;
+  endfunction
+
   always @(posedge clk) begin
-    if (rst_n) begin
-      if (ref_ready && req === 1'b1) begin
+    if (rst_n || at_release()) begin
+      if (sync_edges < 2) begin
+        if (!at_release())
+          sync_edges++;
+        if (sync_edges == 2 && release_on_edge)
+          release_undecided = 1'b1;
+      end else if (ref_ready && req === 1'b1) begin
         if (presented_id != taken)
           fail($sformatf("took request %0d while request %0d was due", presented_id, taken));
         if (op_id.size() != 0) begin
@@ -194,8 +212,10 @@ module juram_seq_tb;
     checks++;
     if (reset_applied)
       for (int i = 0; i < 25; i++)
-        if (seen[i] !== 1'b0 && seen[i] !== 1'b1)
+        if (seen[i] !== 1'b0 && seen[i] !== 1'b1) begin
           unknown_seen[i] = 1'b1;
+          phase_unknown[i] = 1'b1;
+        end
     if (seen !== want && half_steps < 8)
       fail($sformatf("%0d half periods after acceptance:%s", half_steps, difference(seen, want)));
     else if (seen !== want)
@@ -210,6 +230,7 @@ module juram_seq_tb;
 
   always @(clk) begin
     #0.2;
+    settle_release();
     check_outputs();
   end
 
@@ -245,7 +266,7 @@ module juram_seq_tb;
 
   function automatic realtime next_rise_after(input realtime t);
     realtime rise = FIRST_RISE;
-    while (rise <= t + 0.001)
+    while (rise <= t + 0.0005)
       rise += PERIOD;
     return rise;
   endfunction
@@ -294,13 +315,55 @@ module juram_seq_tb;
     presented_id <= -1;
   endtask
 
+  // take the edge that the sequencer counted for a release right on it
+  task automatic settle_release();
+    if (!release_undecided)
+      return;
+    release_undecided = 1'b0;
+    release_on_edge = 1'b0;
+    if (ready === 1'b1 && !ref_ready) begin
+      ref_ready = 1'b1;
+      ref_fresh = 1'b0;
+      earliest -= PERIOD;
+      $display("%t  the release on the rising edge counted that edge", $realtime);
+    end else begin
+      $display("%t  the release on the rising edge left that edge out", $realtime);
+    end
+  endtask
+
   // hold reset for a while, then note when the next request may be taken
+  // The release time is set before the wait, so the reference knows it on an edge at that time.
   task automatic reset_pulse(input realtime width);
+    realtime since_rise;
     rst_n = 1'b0;
+    release_time = $realtime + width;
+    since_rise = release_time - next_rise_after(release_time - PERIOD);
+    release_on_edge = since_rise > -0.0005 && since_rise < 0.0005;
     #(width);
     rst_n = 1'b1;
-    earliest = next_rise_after($realtime) + PERIOD;
+    earliest = next_rise_after($realtime) + 3 * PERIOD;
   endtask
+
+  // release reset at an offset from a rising edge, with a write waiting, and read the word back
+  task automatic release_at(input realtime offset, input logic [3:0] word);
+    int          failures_before = failures;
+    logic [15:0] data = next_noise();
+    phase_unknown = '0;
+    @(posedge clk);
+    #0.6;
+    fork
+      reset_pulse(2 * PERIOD - 0.6 + offset);
+      send(1'b1, word, data, 1.0);
+    join
+    send(1'b0, word, next_noise(), 0);
+    #(3 * PERIOD);
+    $display("%t  release %6.3f ns after a rising edge: failures %0d, unknown bits %0d", $realtime,
+             offset, failures - failures_before, $countones(phase_unknown));
+  endtask
+
+  // eight phases evenly spread, and a picosecond around the rising edge
+  realtime     release_offsets[10] = '{0.0, 0.001, 0.3125, 0.625, 0.9375, 1.25, 1.5625, 1.875,
+                                       2.1875, 2.499};
 
   function automatic logic [15:0] checkerboard(input int word);
     return word % 2 ? 16'hAAAA : 16'h5555;
@@ -365,6 +428,11 @@ module juram_seq_tb;
     join
     send(1'b0, 4'd3, next_noise(), 0, 1'b1);
     send(1'b0, 4'd9, next_noise(), 0);
+
+    $display("%t  reset released at ten phases of the clock", $realtime);
+    #10;
+    foreach (release_offsets[k])
+      release_at(release_offsets[k], k);
 
     #30;
     $display("%t  %0d requests issued, %0d taken, %0d carried out, %0d output checks", $realtime,

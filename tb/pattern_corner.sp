@@ -22,7 +22,7 @@ end
 * At 400 ps the ff run printed co-simulation time reversals and the fs run stopped with a
 * timestep too small; at 100 ps the ff run stopped at 0.97 ns. 200 ps passes at all five
 * corners and in the eight ss samples.
-tran 100p 240n 0 200p
+tran 100p 245n 0 200p
 
 * count the good bits, only once the run is done
 let last = length(time) - 1

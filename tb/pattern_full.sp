@@ -19,7 +19,7 @@ foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xmacro.bl{$column}) v(xmacro.blb{$column})
 end
 * let steps grow to 400 ps between operations, since the print step alone would cap them at 100 ps
-tran 100p 980n 0 400p
+tran 100p 985n 0 400p
 
 * count the good bits, only once the run is done
 let last = length(time) - 1

@@ -11,7 +11,7 @@
 set num_threads=1
 save v(vdd) v(done) v(mark) i(vmacro) v(good0) v(good1) v(good2) v(good3) v(good4) v(good5) v(good6) v(good7) v(good8) v(good9)
 * let steps grow to 400 ps between operations, since the print step alone would cap them at 100 ps
-tran 100p 190n 0 400p
+tran 100p 195n 0 400p
 
 * the alternating reads must read back right
 let last = length(time) - 1
