@@ -120,8 +120,8 @@ loads; later rows say where the drawn array's extraction was used.
      - serious
      - No 6T cell on ``sg13_lv`` devices held at the full supply reaches 400 pA a bit at ff, 1.32 V and 85 C: two NMOS devices of every held cell sit off with the whole supply across them and leak at least 425 pA each.
      - Attempt 2 sizes the cell for the least leakage that the margin rows and the baseline match allow, and each attempt is a file of its own. The floor analysis is in the design notes.
-     - ``standby``, ``baseline``, ``cell_leakage``; ``doc/attempts/leakage_1.md`` and ``leakage_2.md``
-     - Attempt 2 (pull-down 0.25/0.13 um): ``standby`` at ff 1148 pA a bit on the extracted array, ``baseline`` 0.68, held cell 24.4 pA at tt and 118.4 pA at ss and 125 C. Both rows stay pending, attempt 2 of 3. A 0.15/1.0 um pull-up with both NMOS at 0.2 um would draw 974 pA but misses the baseline match by 50 mV and the read margin at ff by 41 mV.
+     - ``standby``, ``baseline``, ``cell_leakage``; ``doc/attempts/leakage_1.md`` to ``leakage_3.md``
+     - Attempt 2 (pull-down 0.25/0.13 um): ``standby`` at ff 1142.5 pA a bit on the extracted array (with gear integration; 1147.7 pA before), ``baseline`` 0.68. Attempt 3, the model's optimum over all six sizes with every margin row and the baseline match, is attempt 2's cell; with the margin rows alone it is a cell of 1070.9 pA a bit and 0.64 that misses the baseline match by 9.1 mV. Both rows stay missed after three attempts.
    * - R15
      - serious
      - Nothing measured what the battery sees while the radio sleeps: the array figure leaves out the decoder, the sense amplifiers, write drivers, precharge and buffers.
@@ -139,7 +139,7 @@ loads; later rows say where the drawn array's extraction was used.
      - ``rst_n`` goes straight to every flip-flop of ``juram_seq``, so a release near a clock edge is unbounded.
      - An asynchronous assert and a two-flop synchronised release.
      - ``sequencer``, ``flow``
-     - Not built yet; it comes with the sequencer's flow.
+     - ``sequencer``: reset released at ten phases of the clock (on a rising edge, 1 ps after it, 1 ps before the next and seven evenly spaced), 0 failures and 0 unknown output bits after each. ``flow``: recovery slack 0.587 ns and removal slack 0.152 ns on the routed sequencer, worst of the slow and fast corners with the 5 % derate.
    * - R18
      - minor
      - CI took 36 min against a 30 min aim, mostly ``pattern_full`` and the ``sense`` bisection.
@@ -163,7 +163,7 @@ loads; later rows say where the drawn array's extraction was used.
      - A resize of a drawn cell would leave the schematic and the layout apart.
      - ``layout/juram_array.py`` reads the six devices' sizes from ``spice/juram_bitcell.sp``.
      - LVS of ``juram_array``
-     - LVS match at the adopted sizing and, in design runs, at eight other sizings (pull-up 0.15/0.13 to 0.3/1.0 um); attempt 2 was redrawn from the netlist.
+     - LVS match at the adopted sizing and, in design runs, at eight other sizings (pull-up 0.15/0.13 to 0.3/1.0 um); attempt 2 was redrawn from the netlist. Attempt 3's margin-rows optimum was redrawn from its netlist in a copy and matched before its extracted standby figure was taken; it was not adopted.
    * - R22
      - serious
      - On this kit ``res`` and ``cap`` move only the kit's resistors and MIM capacitors, and the extraction has no corner, so an interconnect crossing would print the plain corner again.
@@ -174,26 +174,26 @@ loads; later rows say where the drawn array's extraction was used.
      - serious
      - The model bench has no mismatch seed, so it cannot simulate a sigma.
      - Sensitivities from deterministic gate offsets and the kit's mismatch coefficient.
-     - ``model``
-     - Not built yet; it comes with the model.
+     - ``model``; goals on the margin sigmas
+     - Threshold offsets of 25 mV, one device at a time, and the kit's mismatch coefficients give sigmas of 0.97 to 1.00 of the 200-sample sigmas of ``margins`` and ``hold`` at all 17 locked points; the goals hold each ratio between 0.8 and 1.25. Means agree within 0.9 mV.
    * - R24
      - serious
      - A missed row may stand at a release only through three attempt records that are files.
      - Each leakage attempt is a file, ``doc/attempts/leakage_N.md``.
      - ``signoff run --release``
-     - ``leakage_1.md`` and ``leakage_2.md`` are written; the third comes with the model.
+     - ``leakage_1.md``, ``leakage_2.md`` and ``leakage_3.md`` are written, each with its sizing, figures and runs.
    * - R25
      - minor
      - A reset synchroniser adds two clock edges to every co-simulated run.
      - Lengthen the co-simulated transients with the synchroniser.
      - pattern benches
-     - Not built yet; the synchroniser comes with the sequencer's flow.
+     - The transients end 5 ns later (``pattern_full`` 985 ns, ``pattern_corner`` 245 ns, ``access`` 85 ns, ``power`` 195 ns). ``pattern_corner`` at ff finishes its last read at 238.8 ns and reads 96 of 96; ``access`` at ss finishes at 78.8 ns.
    * - R26
      - minor
      - The bridge delay follows the supply, so a crossing gets the wrong flip-flop delay, and the routed sequencer's clock tree is not in the access figure.
      - Crossings pass the delay of their process; the flow's clock-to-output replaces the bare flip-flop figure once routed.
      - ``access``, ``flow``
-     - ``make crossings`` sets the delay by process (0.43, 0.29 and 0.20 ns for slow, typical and fast). The flow part is not built yet.
+     - The bridges take the routed sequencer's latest clock-to-output from ``flow`` (0.761, 0.480 and 0.323 ns at the slow, typical and fast Liberty corners, clock tree and output buffers included), through ``tb/seq_delays.inc``, which the ``flow`` bench compares with the routed result. ``make crossings`` picks it by process. ``access`` at ss reads 5.365 ns, 0.33 ns more than with the bare flip-flop delay.
    * - R27
      - serious
      - CI may run on 2 cores with a 120-minute limit, and took 287 CPU-minutes.

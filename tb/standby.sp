@@ -101,6 +101,9 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save xarray.q_{$r}_{$c} xarray.qb_{$r}_{$c}
   end
 end
+* Gear, because the trapezoidal rule rang in the held tail by tens of microamps from one
+* point to the next, and the tail average kept a few nanoamps of that ringing.
+option method=gear
 tran 1n 150n
 
 * every cell must hold a full state

@@ -1,0 +1,1 @@
+"""JURAM cell model: leakage, margins and failure probability."""

@@ -19,24 +19,24 @@ Each figure names its run, made by `signoff sim signoff/juram.toml BENCH` (or `s
 
 | Row | Figure | Limit | Status | Run |
 |---|---|---|---|---|
-| Standby leakage per bit | 1148 pA, extracted | at most 400 pA | pending, attempt 2 of 3 | `standby`, ff, 1.32 V, 85 C |
-| Standby leakage, stretch | 1148 pA, extracted | at most 150 pA | not met (stretch) | `standby`, ff |
-| Leakage against the thin baseline | 0.68, schematic | at most 0.5 | pending, attempt 2 of 3 | `baseline`, ff, 1.32 V, 85 C |
+| Standby leakage per bit | 1142.5 pA, extracted | at most 400 pA | missed after three attempts, pending | `standby`, ff, 1.32 V, 85 C |
+| Standby leakage, stretch | 1142.5 pA, extracted | at most 150 pA | not met (stretch) | `standby`, ff |
+| Leakage against the thin baseline | 0.68, schematic | at most 0.5 | missed after three attempts, pending | `baseline`, ff, 1.32 V, 85 C |
 | Baseline read margin less JURAM's, mean | +0.87 mV, schematic | -5 to 5 mV | met | `baseline_match`, tt, 200 samples |
 | Read margin, mean - 4 sigma, worst of 8 points | 84.1 mV (133.1 - 4 x 12.3), schematic | at least 60 mV | met | `margins`, ff, 1.08 V, 85 C, 200 samples |
 | Write trip, mean - 4 sigma, worst of 8 points | 208.4 mV (289.4 - 4 x 20.3), schematic | at least 100 mV | met | `margins`, ss, 1.08 V, -40 C, 200 samples |
 | Hold margin at 0.6 V, mean - 4 sigma, stretch | 227.5 mV (255.8 - 4 x 7.1) against 0, schematic | recorded only | above zero | `hold`, ss, -40 C, 200 samples |
-| Read access, clock edge to `q` | 5.035 ns, extracted | at most 6 ns | met | `access`, ss, 1.08 V, -40 C |
+| Read access, clock edge to `q` | 5.365 ns, extracted, with the routed sequencer's clock-to-output | at most 6 ns | met | `access`, ss, 1.08 V, -40 C |
 | Supply power, reads and writes alternating | 0.154 mW, extracted | at most 0.5 mW | met | `power`, tt |
 | Pattern, every word | 512 bits, extracted | 512 | met | `pattern_full`, tt |
 | Pattern, three words, each corner | 96 bits, extracted | 96 | met at tt, ss, ff, sf, fs | `pattern_corner` |
 | Pattern, three words, mismatch | 96 bits in each of 8 samples, extracted | 96 | met | `pattern_corner`, ss, 8 samples |
 | Array read and write, all 256 cells | 0 wrong bits, extracted; smallest split 1185, 966, 1277 mV | 0 | met at tt, ss, ff | `array` (`signoff/juram_array.toml`) |
 | Array DRC and LVS | 0 errors, match | 0, match | met | `signoff run signoff/juram_array.toml` |
-| Model leakage against the extracted array | none | at most 20% | pending: no model yet | none |
-| Sequencer bench failures | 0 | 0 | met | `sequencer` (Icarus) |
+| Model leakage against the extracted array | 0.17, 0.65, 1.55, 0.74, 1.14% at tt, ss, ff, sf, fs | at most 20% | met at every corner | `model` |
+| Sequencer bench failures | 0, with reset released at 10 phases of the clock | 0 | met | `sequencer` (Icarus) |
 | Sequencer outputs unknown after reset | 0 bits | 0 | met | `sequencer` (Icarus) |
-| Flow setup slack, hold slack, route violations | none | at least 0 ns, 0 ns, at most 0 | pending: no flow script yet | none |
+| Flow setup slack, hold slack, route violations | 0.189 ns, 0.072 ns, 0, routed, slow and fast Liberty with a 5% derate | at least 0 ns, 0 ns, at most 0 | met | `flow` |
 | Sleep current of the whole macro (project row) | 708 nA (2.77 nA a bit) at ff, 13.3 nA (52 pA a bit) at tt, extracted; the array's own supply draws 183 nA and 5.0 nA of it | recorded only | | `sleep`, ff 1.32 V 85 C and tt |
 | LU.b and wide-metal spaces on the drawn array (project rows) | 0 and 0 | 0 | met by `make rules`; the signoff rows are pending (`tool:`) | `make rules` |
 | Word lines wrong, every address, `wl_en` high and low (project row) | 0 | 0 | met at every corner | `rowdec` |
@@ -53,6 +53,9 @@ The drawn cell is 3.21 by 1.52 um (4.88 um2). The array of 16 by 16 cells with i
 | `make sim` | builds the co-simulation and runs the full pattern test (every word, both patterns) at tt through `signoff sim`, printing its figures |
 | `make layout` | draws the array from the cell's sizes in `spice/juram_bitcell.sp` into `build/layout/juram_array.gds` |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn array with `layout/rules.py`, and fails on any violation |
+| `make flow` | takes `juram_seq` through the stock OpenROAD flow into `build/flow/`, times it at each corner, and writes the clock-to-output delays to `tb/seq_delays.inc` |
+| `make sweeps` | runs the model's sweeps, too long for CI: leakage against temperature (`make leakage-sweep`) and margins and failure rate against supply (`make failure-sweep`), writing their tables and plots into `doc/` |
+| `make timing-diagram` | draws `doc/timing.png` from `juram_seq` in Icarus |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI (`access` and `pattern_corner` alone took 104 CPU-minutes on 2026-12-24, before `pattern_corner` went to 200 ps steps; the other benches were not timed) |
 | `make test` | the test command: pytest, `make rules`, then `signoff run` on every configuration in `signoff/`, then the pending list |
 
@@ -65,7 +68,8 @@ The drawn cell is 3.21 by 1.52 um (4.88 um2). The array of 16 by 16 cells with i
 | `signoff` | the project's sign-off: it runs every bench at its corners and samples and holds each figure to the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. |
 | ngspice 45 with the IHP SG13G2 models | all circuit benches |
 | Icarus Verilog 13 | the sequencer bench and the co-simulated pattern |
-| Python 3.11 with numpy, scipy, matplotlib, pytest and klayout | measurement code in `juram/`, the layout script and rule measure in `layout/`, their tests and the plots |
+| OpenROAD flow scripts, Yosys and OpenROAD | the sequencer's flow (`flow/`) |
+| Python 3.11 with numpy, scipy, matplotlib, pytest and klayout | measurement code in `juram/`, the model in `model/`, the layout script and rule measure in `layout/`, their tests and the plots |
 
 ## Files
 
@@ -74,6 +78,8 @@ The drawn cell is 3.21 by 1.52 um (4.88 um2). The array of 16 by 16 cells with i
 | `spice/` | one block a file; `juram_array.sp` is typed out by `scripts/make_array.py` |
 | `layout/` | `juram_array.py`, which draws the cell and tiles the array, `rules.py`, the own rule measure, and the plot script of the layout pictures |
 | `rtl/` | `juram_seq.sv`, the sequencer |
+| `flow/` | the sequencer's flow configuration, constraints, script and report reader |
+| `model/` | the leakage and margin model, its bench entry (`juram_model.py`) and the attempt-3 search (`optimise.py`) |
 | `tb/` | the benches, the co-simulation harness and the pattern run |
 | `juram/` | measurement code: butterfly margin and pattern bitline figures |
 | `tests/` | pytest tests, the planted faults, and in `tests/cases/` the script that writes the rule measure's test layouts |

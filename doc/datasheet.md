@@ -42,7 +42,11 @@ A cycle is 10 ns. Times are from the rising `CLK4X` edge that accepts the reques
 | 7.5 | rises | `ready` high | `ready` high |
 | 10 | rises | next request accepted | next request accepted |
 
-After reset, `ready` is low until the first rising edge after `rst_n` is released, precharge is on, and `wl_en`, `we` and `se` are low. While idle, precharge stays on. You must hold `req` until it is accepted: a request that is dropped again while `ready` is low is never taken. Read data is valid on `q` at 7.5 ns and stays until the next read's `se`.
+Reset asserts at once when `rst_n` falls, and its release passes through a two-flop synchroniser on `CLK4X`, so you may release `rst_n` at any phase of the clock. `ready` then rises on the third rising edge after the release. Until then precharge is on, and `wl_en`, `we` and `se` are low. While idle, precharge stays on. You must hold `req` until it is accepted: a request that is dropped again while `ready` is low is never taken. Read data is valid on `q` 5.365 ns after the accepting edge at ss, 1.08 V and -40 C (`access`), ahead of `ready` at 7.5 ns, and stays until the next read's `se`.
+
+![One write and then one read of word 9 through juram_seq, with q valid 5.365 ns after the read's clock edge (access bench, ss, 1.08 V, -40 C, extracted array)](timing.png)
+
+The diagram is drawn by `make timing-diagram` (`scripts/plot_timing.py`) from `juram_seq` in Icarus, with no gate delays. In the macro benches each sequencer output reaches its pin after the routed sequencer's clock-to-output delay (see Sequencer flow).
 
 ## Sleep
 
@@ -84,14 +88,58 @@ The cell is drawn under the kit's ordinary logic rules, 3.21 by 1.52 um (4.88 um
 
 The pictures are drawn by `layout/plot_layout.py` from the GDS that `make layout` writes. The extraction gives 8.5 to 8.8 fF of wiring a bitline and about 20 fF a word line. `signoff run signoff/juram_array.toml` finds zero DRC errors and an LVS match, and `make rules` finds no LU.b or wide-metal violation.
 
+## Model
+
+`model/juram_model.py` predicts a held cell's leakage from its devices, and `model/margins.py` predicts its read margin, write trip and hold margin. The `model` bench fits both at the corner where it runs, from simulations that it makes there through the kit's models, and needs no other bench's results.
+
+Leakage per device is the sum of four mechanisms: subthreshold current with DIBL, body effect and a temperature-dependent threshold and slope, gate tunnelling through the channel and at the drain edge, GIDL, and junction leakage. Each is fitted on a grid of devices (0.15 to 1.0 um wide, 0.13 to 1.0 um long) and read between grid points in the logarithm of width and length, which carries this kit's reverse short-channel and narrow-width effects. The model takes the cell's sizes from `juram_bitcell` and sums its devices as they are biased in a held cell. The same bench then holds the extracted array in standby and compares.
+
+| Corner | Model | Extracted array | Error | Limit |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 23.39 pA | 23.35 pA | 0.17% | at most 20% |
+| ss, 1.08 V, -40 C | 1.849 pA | 1.861 pA | 0.65% | at most 20% |
+| ff, 1.32 V, 85 C | 1125 pA | 1143 pA | 1.55% | at most 20% |
+| sf, 1.08 V, -40 C | 7.604 pA | 7.66 pA | 0.74% | at most 20% |
+| fs, 1.08 V, 85 C | 326.5 pA | 330.3 pA | 1.14% | at most 20% |
+
+At ff, 85 C the model splits the 1125 pA into 1029 pA of subthreshold current, 94 pA of gate current, 2.2 pA of junction leakage and 0.6 pA of GIDL. At ss and -40 C almost all of it is gate current through the pull-up that is on.
+
+![Leakage per bit of a held cell against temperature at the five corners, from the model](leakage_vs_temperature.png)
+
+The curves and their table (`doc/leakage_vs_temperature.md`) are written by `make sweeps` (`scripts/leakage_vs_temperature.py`).
+
+The margin model fits each margin's mean against supply (a cubic through 0.6, 0.8, 1.0, 1.08, 1.2 and 1.32 V) at -40 C and 85 C. Its sigma comes from each margin's sensitivity to every device's threshold, taken with deterministic 25 mV offsets, and the kit's threshold mismatch coefficient, falling as 1/sqrt(W L) (the kit's ngspice model library, low-voltage MOS mismatch parameters; Pelgrom's law as in the reference thesis, Study and Development of Low Power Consumption SRAMs on 28 nm FD-SOI CMOS Process, section 2.2). Each margin is the smaller of the cell's two sides, as the benches print it. The model's sigma lies between 0.97 and 1.00 of the 200-sample sigma of `margins` and `hold` at every locked point, and a goal holds each ratio between 0.8 and 1.25.
+
+![Read margin, write trip and hold margin against supply at the five corners, -40 C (solid) and 85 C (dashed), mean and mean minus four sigma, from the margin model](margins_vs_supply.png)
+
+A cell fails when a margin falls below zero on either side. Taking the six side margins as independent Gaussians, the model gives the probability that a cell or the 256-bit array fails. At 1.08 V the read margin dominates and the array fails with a probability of at most 1.3e-15 (ff, 85 C). Below about 0.8 V the write trip dominates. The lowest supply at which the array still fails with a probability below 1e-6 is 0.81 V at ss and -40 C, the worst corner.
+
+![Failure probability of a cell and of the 256-bit array against supply, from the margin model](failure_rate.png)
+
+The sweep, with its tables (`doc/failure_rate.md`, `doc/margins_vs_supply.md`), is written by `make failure-sweep` (`scripts/failure_sweep.py`), which is too long for CI. Its last run took 10.6 CPU-minutes on 2026-12-24.
+
+## Sequencer flow
+
+`flow/run_flow.sh` takes `juram_seq` through the kit's stock OpenROAD flow (synthesis, floorplan, placement, clock tree and routing), repaired at the slow and fast corners, and times the routed result with OpenSTA at each corner on its own, with extracted wires and a 5% derate. The clock is 400 MHz with 50 ps of uncertainty, and each macro control must settle within 1.0 ns of the edge that launches it.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Worst setup slack, slow and fast | 0.189 ns (output `d[11]`, slow) | at least 0 |
+| Worst hold slack, slow and fast | 0.072 ns (synchroniser, fast) | at least 0 |
+| Recovery and removal slack of the synchronised reset | 0.587 ns and 0.152 ns | |
+| Violations left by the detailed router | 0 | 0 |
+| Clock-to-output, clock tree and output buffers included | 0.663 to 0.761 ns slow, 0.422 to 0.480 ns typical, 0.283 to 0.323 ns fast | |
+
+The latest clock-to-output at each corner is written to `tb/seq_delays.inc`, and the co-simulated benches delay every sequencer output by it (slow at 1.08 V, typical at 1.2 V, fast at 1.32 V). The `flow` bench fails when that file no longer matches the routed sequencer.
+
 ## Characteristics
 
 Limits are the specification's. Every figure is from the CI run of a clean clone (see Bench run times), which ran `signoff run signoff/juram.toml`, except where a row names another run. Margins are over 200 mismatch samples at 1.08 V, on the schematic cell with the drawn junction areas. "Extracted" means the drawn array's extracted netlist with the periphery on its schematic.
 
 | Characteristic | Condition | Value | Limit | Bench |
 |---|---|---|---|---|
-| Standby leakage per bit | ff, 1.32 V, 85 C | 1148 pA, extracted (1147 pA on the schematic) | at most 400 pA (stretch 150 pA): missed, attempt 2 of 3 | `standby` |
-| Leakage against the thin baseline | ff, 1.32 V, 85 C | 0.68 (1152 pA against 1690 pA a held cell) | at most 0.5: missed, attempt 2 of 3 | `baseline` |
+| Standby leakage per bit | ff, 1.32 V, 85 C | 1142.5 pA, extracted | at most 400 pA (stretch 150 pA): missed after three attempts | `standby` |
+| Leakage against the thin baseline | ff, 1.32 V, 85 C | 0.68 (1152 pA against 1690 pA a held cell) | at most 0.5: missed after three attempts | `baseline` |
 | Baseline read margin less JURAM's, mean | tt, 200 samples | +0.87 mV | -5 to 5 mV | `baseline_match` |
 | Read margin, mean / sigma / mean - 4 sigma | ss, -40 C | 239.4 / 11.9 / 191.9 mV | mean - 4 sigma at least 60 mV | `margins` |
 | | ss, 85 C | 202.6 / 11.9 / 154.9 mV | | |
@@ -111,7 +159,7 @@ Limits are the specification's. Every figure is from the CI run of a clean clone
 | | fs, 85 C | 435.3 / 19.9 / 355.8 mV | | |
 | Hold margin at 0.6 V, mean / sigma / mean - 4 sigma | ss, -40 C | 255.8 / 7.1 / 227.5 mV, above zero | recorded (stretch) | `hold` |
 | Held cell current | ff, 1.32 V, 85 C | 1152 pA | recorded | `standby` |
-| Read access, clock edge to `q` at half supply | ss, 1.08 V, -40 C | 5.035 ns, extracted | at most 6 ns | `access` |
+| Read access, clock edge to `q` at half supply | ss, 1.08 V, -40 C | 5.365 ns, extracted, with the routed sequencer's delay | at most 6 ns | `access` |
 | Supply power, reads and writes alternating at 100 MHz | tt | 0.154 mW, extracted | at most 0.5 mW | `power` |
 | Bits read back right, every word | tt | 512 of 512, extracted | 512 | `pattern_full` |
 | Bits read back right, words 0, 7 and 15 | tt, ss, ff, sf, fs | 96 of 96 at each, extracted | 96 | `pattern_corner` |
@@ -123,6 +171,11 @@ Limits are the specification's. Every figure is from the CI run of a clean clone
 | Sense amplifier offset sigma | ss, 200 samples | 6.44 mV | project row: at most 8 mV | `sense` |
 | Smallest bitline split in the sense column run | ss, 200 samples | 1008.1 mV, 969.4 mV above 6 sigma | project row: at least 48 mV | `sense` |
 | Word-line delay from `wl_en` | ss, with the drawn array's word-line load | 0.462 ns | project row: at most 0.5 ns | `rowdec` |
+| Model leakage against the extracted array | tt, ss, ff, sf, fs | at most 1.55% (ff); see Model | at most 20% | `model` |
+| Model read margin, mean - 4 sigma, worse of -40 C and 85 C | ss / ff / sf / fs, 1.08 V | 156.0 / 86.6 / 147.7 / 96.4 mV, model | project row: at least 60 mV | `model` |
+| Model write trip, mean - 4 sigma, worse of -40 C and 85 C | ss / ff / sf / fs, 1.08 V | 209.6 / 302.2 / 213.8 / 298.0 mV, model | project row: at least 100 mV | `model` |
+| Sequencer failures and unknown outputs after reset | Icarus, reset released at 10 phases of the clock | 0 and 0 | 0 and 0 | `sequencer` |
+| Routed sequencer: setup slack / hold slack / router violations | slow and fast Liberty, 5% derate | 0.189 ns / 0.072 ns / 0 | at least 0 / at least 0 / 0 | `flow` |
 | Array read and write, all 256 cells | tt / ss / ff | 0 wrong bits, smallest split 1185.4 / 966.0 / 1276.6 mV, extracted | 0 | `array` (`signoff/juram_array.toml`) |
 
 The bitlines swing nearly to 0 V in a read, because the cell reads with about 20 uA at ss and the word line is open for 2.5 ns. Precharge then has 5 ns to restore them, and it leaves under 1 mV of difference at the five corners, and at most 1.35 mV in the 8 mismatch samples, as the next word line opens. When `pc_b` releases, its gate kicks both bitlines about 31 to 39 mV above the supply (`precharge_droop_mv` is negative); the kick is common to both lines, so the sense amplifier does not see it.

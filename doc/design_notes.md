@@ -8,7 +8,7 @@ The `cell_leakage` bench at ff, 1.32 V and 85 C shows that no sizing of a 6T cel
 
 A held cell always has two such NMOS devices off with the full supply across them. On its 0 side the access device sits between the bitline at the supply and the 0 node. On its 1 side the pull-down sits between the 1 node and ground. Neither can be turned further off without a second supply, so their floor is about 850 pA at the least-leaking width, before the pull-up is counted. Only the PMOS pull-up gains from length, from 1.6 nA at 0.13 um (0.3 um wide) to 56 pA at 0.15/1.0 um.
 
-Attempt 1 (`doc/attempts/leakage_1.md`) kept both NMOS devices at 0.13 um and put the length into the pull-up, and drew 1194 pA per bit (`standby`, ff). Attempt 2 (`doc/attempts/leakage_2.md`) found that the binding limit is the tt read margin that the thin baseline needs to be matched at all, not the write trip, and narrowed the pull-down from 0.28 to 0.25 um. It draws 1148 pA per bit on the extracted array. Both rows stay pending.
+Attempt 1 (`doc/attempts/leakage_1.md`) kept both NMOS devices at 0.13 um and put the length into the pull-up, and drew 1194 pA per bit (`standby`, ff). Attempt 2 (`doc/attempts/leakage_2.md`) found that the binding limit is the tt read margin that the thin baseline needs to be matched at all, not the write trip, and narrowed the pull-down from 0.28 to 0.25 um. It draws 1142.5 pA per bit on the extracted array. Attempt 3 (`doc/attempts/leakage_3.md`) asked the fitted model for the least-leaking sizing over all six widths and lengths: with the baseline match it returns attempt 2's cell, and with the margin rows alone it finds a cell of 1070.9 pA a bit that misses the baseline match. Both rows therefore stay missed after three attempts, at 1142.5 pA a bit and 0.68.
 
 ## Leakage ratio against the thin baseline above 0.5
 
@@ -117,3 +117,15 @@ The CI run of 1cab6f6 failed because `sense` sample 118 at ss stopped its column
 ## A co-simulation stepped back
 
 At the crossing ff, 1.32 V, 85 C with the wiring scaled by 0.8, `pattern_corner` read 96 of 96 bits, but `d_cosim` printed "time reversal" twice, each as `wl_en` rose: a SPICE step that ended past the clock edge had already run Icarus forward, and the shortened step that followed did not converge, so SPICE fell back 78 ps (and 108 ps) behind Icarus. The sequencer's outputs still land at the right time, since `d_cosim` schedules them from Icarus's own time, but an input in that gap would reach Icarus late, so the run has no figure. The CI run of a clean clone of 8eb2523 then met the same at the locked corners: five reversals at ff, and at fs a stop with a timestep too small at 6.1 ns; each repeated when run again outside CI, so these runs are repeatable; no earlier record of runs at ff and fs with 400 ps steps was kept. With the print step as the only cap (100 ps), with or without the analog clock, ff stopped at 0.97 ns; `method=gear` gave four reversals at the crossing, and the default solver instead of KLU ran far slower. `pattern_corner` now takes steps of up to 200 ps: it passes at all five locked corners (ff 569, fs 506, tt 574, sf 579 CPU-s, seven runs sharing the cores), in the eight ss samples, and at the crossing (592 CPU-s). `pattern_full`, `access` and `power`, each run at one corner, pass with 400 ps steps and keep them.
+
+## The standby tail rang under the trapezoidal rule
+
+While the model was fitted, its copy of the `standby` run disagreed with an operating point of the same held array: the trapezoidal rule left the supply current swinging by about 79 uA from one time point to the next in the held tail, and the tail average kept several nanoamps of it. The `standby` bench read 1147.7 pA a bit at ff, where an operating point gives 1142.5 pA, and the model's copy read 28.1 pA against 23.35 pA at tt and 5.9 pA against 1.86 pA at ss. Both now integrate by gear (`option method=gear`), and every window of the tail then gives the operating point's figure: `standby` reads 1142.5 pA at ff (`signoff sim signoff/juram.toml standby --corner ff`, 2026-12-24). The same change left `baseline` and `cell_leakage` at ff (1152.2 pA against 1689.7 pA) and every `sleep` share at tt unchanged, so those benches keep the trapezoidal rule.
+
+## The model's devices were schematic devices
+
+The first fit of the leakage model used the kit's devices as a schematic places them, and missed the extracted array by 5.6% at ss and 7.4% at sf, where gate current is most of the leakage. The extraction's devices carry `pre_layout=0`, which in this kit shortens the gate overlap and cuts the edge tunnelling by about 30%. The model bench now reads the flag from the array in its netlist and gives its own sweep devices the same, and the error fell below 1.6% at every corner.
+
+## A planted cell fault crashed the model
+
+The first planted fault typed the pull-ups 3 um wide for 0.3 um. The margin model read a write trip near 0 V at ss, as meant, but the leakage model refused a width outside its fitted 0.15 to 1.0 um and the bench stopped, and signoff counts a crash as no catch. The model is right to refuse a device that it was not fitted on, so the fault was changed, not the model: the pull-downs now take the pull-up's length, 0.45 um, which the model covers. The read margin at ff, 1.08 V and 85 C then falls to 55.1 mV mean and 10.3 mV at mean minus four sigma, and the row `model_read_snm_m4s` fails.
