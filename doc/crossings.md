@@ -8,7 +8,7 @@ The locked corners tie each process to one supply and temperature: ss at 1.08 V 
 |---|---|
 | margins and hold | nominal, without mismatch: the copy adds rows without samples (`crossing_read_snm`, `crossing_write_trip`, `crossing_hold_snm`) and runs them with `--samples 0`; hold stays at 0.6 V |
 | sense | 3 mismatch samples (seeds 1 to 3); the offsets and the smallest split are given, since a sigma of 3 samples means nothing |
-| co-simulated benches | the bridges carry the flip-flop delay of the crossing's process, not its supply: 0.43 ns (slow Liberty) for ss, sf and fs, 0.29 ns for tt and 0.20 ns for ff |
+| co-simulated benches | the bridges carry the sequencer delay of the crossing's process, not its supply: the routed sequencer's clock-to-output from `tb/seq_delays.inc` (0.761 ns slow for ss, sf and fs, 0.480 ns typical for tt, 0.323 ns fast for ff); the runs in the tables below were made with the bare flip-flop delays of that time (0.43, 0.29 and 0.20 ns) |
 | passive crossings | the kit's `res` and `cap` corners move only its resistors and MIM capacitors, which the macro does not use, and the extraction has no corner. The extracted array's wiring capacitance is therefore scaled by hand, by 1.2 with ss devices at 1.08 V and -40 C and by 0.8 with ff devices at 1.32 V and 85 C. This is an assumption, not an interconnect corner of the kit. |
 
 ## Results
@@ -27,7 +27,7 @@ Every figure is from `make crossings` on 2026-12-24. The cell benches use the sc
 | ss, 1.08 V, -40 C, wiring x 1.2 | | | | 6.0 pA | |
 | ff, 1.32 V, 85 C, wiring x 0.8 | | | | 1147.3 pA | |
 
-The co-simulated benches run nominal, without mismatch (`--samples 0`), on the extracted array.
+The co-simulated benches run nominal, without mismatch (`--samples 0`), on the extracted array. These runs predate the sequencer's reset synchroniser and the routed clock-to-output. The routed delay adds 0.33 ns (slow), 0.19 ns (typical) and 0.12 ns (fast) to the bridge delay, and with it the locked ss corner reads 5.365 ns (`access`, 2026-12-24); the crossings were not run again with it, except the mismatch row below.
 
 | Crossing | access: clock edge to `q` | pattern_corner: bits right of 96, smallest split, bitline residual |
 |---|---|---|
@@ -48,7 +48,7 @@ Read access stays under the 6 ns limit at every crossing; the slowest is the loc
 | Crossing and bench | What happened | Runs that read it | Status |
 |---|---|---|---|
 | `pattern_corner`, ff, 1.32 V, 85 C, wiring x 0.8 | With steps of up to 400 ps the run read 96 of 96 bits, but `d_cosim` printed two time reversals (SPICE time stepped back 78 ps behind Icarus at 50.025 ns, and 108 ps at 110.025 ns, both as `wl_en` rose), so `signoff sim` took no figure. With steps of up to 200 ps it reads 96 of 96, smallest split 1306.3 mV, residual 0.60 mV, with no reversal, in 592 CPU-s; with `method=gear` it printed four reversals (712 CPU-s). The same fault then showed at the locked ff and fs corners in a CI run, and `pattern_corner` now takes 200 ps steps (design notes, "A co-simulation stepped back"). | `signoff sim signoff/juram.toml pattern_corner --corner ff --at vdd=1.32 --at temp=85 --samples 0` in the scaled copy, once per setting, 2026-12-24 | mended; the other rows of this table were run with 400 ps steps and were not run again |
-| `pattern_corner` with mismatch, ss, 1.32 V, -40 C | An earlier run of this page took 8 mismatch samples at this crossing with 400 ps steps; samples 2, 4 and 8 stopped with "timestep too small" at 3.17 ns. Sample 2 read 96 of 96 with `method=gear` (389 CPU-s) and with 200 ps steps (309 CPU-s); samples 4 and 8 were not run again. The table above takes the crossings nominal, and mismatch stays at the locked corners, where 8 samples at ss pass. | `signoff sim ... pattern_corner --corner ss --at vdd=1.32 --at temp=-40 --samples 8`, 2026-12-24 | listed in `signoff/pending` (`crossing-mismatch`) |
+| `pattern_corner` with mismatch, ss, 1.32 V, -40 C | An earlier run of this page took 8 mismatch samples at this crossing with 400 ps steps; samples 2, 4 and 8 stopped with "timestep too small" at 3.17 ns. Run again with 200 ps steps, the reset synchroniser and the routed sequencer's slow clock-to-output (0.761 ns), all 8 samples and the nominal run read 96 of 96: smallest split 1290.6 to 1293.8 mV, bitline residual 1.06 to 1.67 mV, 490 to 547 s a run. | `signoff sim signoff/juram.toml pattern_corner --corner ss --at vdd=1.32 --at temp=-40 --samples 8` in a copy with the slow delay, 2026-12-25 | mended |
 
 The sense figures above were run before the `sense` column run changed to gear integration (see the design notes, "A sense sample stopped as se rose"); the offset search, which gives the offsets, did not change.
 

@@ -129,3 +129,7 @@ The first fit of the leakage model used the kit's devices as a schematic places 
 ## A planted cell fault crashed the model
 
 The first planted fault typed the pull-ups 3 um wide for 0.3 um. The margin model read a write trip near 0 V at ss, as meant, but the leakage model refused a width outside its fitted 0.15 to 1.0 um and the bench stopped, and signoff counts a crash as no catch. The model is right to refuse a device that it was not fitted on, so the fault was changed, not the model: the pull-downs now take the pull-up's length, 0.45 um, which the model covers. The read margin at ff, 1.08 V and 85 C then falls to 55.1 mV mean and 10.3 mV at mean minus four sigma, and the row `model_read_snm_m4s` fails.
+
+## The pattern benches' time is in the co-simulation's events
+
+After the CI run of 640caab the 200 ps steps of `pattern_corner` were taken to have doubled its time. They did not. At tt, with `rusage all` after the transient, the run took 509.8 CPU-s with 200 ps steps and 508.7 CPU-s with 400 ps (3395 and 3176 accepted time points, 15880 and 15456 iterations), and read 96 of 96 both times. The halving seen earlier came from making the sequencer clock digital. Each run spends about 85% of its time loading the devices, and about 990 of its 4400 time points are rejected, mostly steps that overran an Icarus event and were taken again. `trtol=20` and `itl4=40` changed neither count, and `abstol=1e-10 vntol=1e-5` saved 2%. The pattern benches keep their settings, so CI's user time stays near 240 CPU-minutes, above the 180 CPU-minute aim.
