@@ -145,7 +145,7 @@ loads; later rows say where the drawn array's extraction was used.
      - CI took 36 min against a 30 min aim, mostly ``pattern_full`` and the ``sense`` bisection.
      - Keep every sample and word; make each ``sense`` sample cheap, save only what is measured, start the longest bench first.
      - CI log
-     - ``sense`` fell from about 27 to 3.4 CPU-s a sample with a secant search, the same 200 samples and offsets within 0.064 mV; the co-simulated benches halved (R27). A CI run stopped at ss sample 118 (timestep too small as ``se`` rose), so the column integrates by gear: all 200 samples pass, sigma 6.44 mV, smallest split 1008 mV. In CI ``sense`` took 19.7 run-minutes, ``pattern_full`` is now the longest bench and starts first; the 30-minute aim is missed (44 min 38 s, R27).
+     - ``sense`` fell from about 27 to 3.4 CPU-s a sample with a secant search, the same 200 samples and offsets within 0.064 mV; the co-simulated benches halved (R27). A CI run stopped at ss sample 118 (timestep too small as ``se`` rose), so the column integrates by gear: all 200 samples pass, sigma 6.44 mV, smallest split 1008 mV. In CI ``sense`` took 19.7 run-minutes, ``pattern_full`` is now the longest bench and starts first; the 30-minute aim is missed (39 min 22 s in the CI run of 3dfb0e1, R27).
    * - R19
      - minor
      - The plan's timing table still showed the old schedule.
@@ -199,4 +199,4 @@ loads; later rows say where the drawn array's extraction was used.
      - CI may run on 2 cores with a 120-minute limit, and took 287 CPU-minutes.
      - Hold ``.ci/run`` under 180 CPU-minutes of user time, keeping every locked run; look for the pattern benches' time in solver settings.
      - CI log, user time
-     - The sequencer clock is digital, since it reaches no transistor, and steps may grow to 400 ps: ``pattern_corner`` fell from 540 to 249 CPU-s at ss on the extracted array, with the smallest split within 0.2 mV and read access within 2 ps. A clean-clone CI run then showed that 400 ps steps fail ``pattern_corner`` at ff (co-simulation time reversals) and fs (timestep too small), so it takes 200 ps steps and costs about twice as much. CI of a clean clone of 640caab: 44 min 38 s of wall time and 239 CPU-minutes of user time on 8 cores, exit 0. Both aims (180 CPU-minutes, 30 minutes) are missed; ``pattern_full`` (32.5 min, one run) and ``pattern_corner`` (114.8 run-minutes) are the largest parts. Per-bench times are in the datasheet.
+     - The sequencer clock is digital, since it reaches no transistor, which halved the co-simulated benches. Their step limit does not set their time: at tt ``pattern_corner`` took 509.8 CPU-s with 200 ps steps and 508.7 CPU-s with 400 ps, and ``trtol``, ``itl4``, ``abstol`` and ``vntol`` saved at most 2% (design notes). CI of a clean clone of 3dfb0e1, with the model and the flow added: 39 min 22 s of wall time and 208 CPU-minutes of user time on 8 cores, exit 0, of which the co-simulated benches take 130 and ``model`` 6.5. Both aims (180 CPU-minutes, 30 minutes) are missed. Per-bench times are in the datasheet.

@@ -92,7 +92,7 @@ The pictures are drawn by `layout/plot_layout.py` from the GDS that `make layout
 
 `model/juram_model.py` predicts a held cell's leakage from its devices, and `model/margins.py` predicts its read margin, write trip and hold margin. The `model` bench fits both at the corner where it runs, from simulations that it makes there through the kit's models, and needs no other bench's results.
 
-Leakage per device is the sum of four mechanisms: subthreshold current with DIBL, body effect and a temperature-dependent threshold and slope, gate tunnelling through the channel and at the drain edge, GIDL, and junction leakage. Each is fitted on a grid of devices (0.15 to 1.0 um wide, 0.13 to 1.0 um long) and read between grid points in the logarithm of width and length, which carries this kit's reverse short-channel and narrow-width effects. The model takes the cell's sizes from `juram_bitcell` and sums its devices as they are biased in a held cell. The same bench then holds the extracted array in standby and compares.
+Leakage per device is the sum of four mechanisms: subthreshold current with DIBL, body effect and a temperature-dependent threshold and slope, gate tunnelling through the channel and at the drain edge, GIDL, and junction leakage. Each is fitted on a grid of devices (0.15 to 1.0 um wide, 0.13 to 1.0 um long) and read between grid points in the logarithm of width and length, which carries this kit's reverse short-channel and narrow-width effects. The model takes the cell's sizes from `juram_bitcell` and sums its devices as they are biased in a held cell. The same bench then holds the extracted array in standby and compares. The table is from the CI run of a clean clone of 3dfb0e1 (see Bench run times).
 
 | Corner | Model | Extracted array | Error | Limit |
 |---|---|---|---|---|
@@ -166,7 +166,7 @@ Limits are the specification's. Every figure is from the CI run of a clean clone
 | | ss, 8 mismatch samples | 96 of 96 in each, extracted | 96 | `pattern_corner` |
 | Smallest bitline split at `se` in a checked read | tt / ss / ff / sf / fs | 1167.3 / 1026.6 / 1302.9 / 1049.0 / 1014.0 mV | | `pattern_corner` |
 | Bitline difference as `wl_en` rises in a checked read | worst corner (ss) | 0.78 mV | within the 10 mV precharge budget | `pattern_corner` |
-| | ss, worst of 8 mismatch samples | 1.35 mV | within the 10 mV precharge budget | `pattern_corner` |
+| | ss, worst of 8 mismatch samples | 1.34 mV | within the 10 mV precharge budget | `pattern_corner` |
 | Sleep current of the whole macro | ff, 1.32 V, 85 C / tt | 708.4 nA / 13.3 nA, extracted | project row, recorded | `sleep` |
 | Sense amplifier offset sigma | ss, 200 samples | 6.44 mV | project row: at most 8 mV | `sense` |
 | Smallest bitline split in the sense column run | ss, 200 samples | 1008.1 mV, 969.4 mV above 6 sigma | project row: at least 48 mV | `sense` |
@@ -178,26 +178,30 @@ Limits are the specification's. Every figure is from the CI run of a clean clone
 | Routed sequencer: setup slack / hold slack / router violations | slow and fast Liberty, 5% derate | 0.189 ns / 0.072 ns / 0 | at least 0 / at least 0 / 0 | `flow` |
 | Array read and write, all 256 cells | tt / ss / ff | 0 wrong bits, smallest split 1185.4 / 966.0 / 1276.6 mV, extracted | 0 | `array` (`signoff/juram_array.toml`) |
 
-The bitlines swing nearly to 0 V in a read, because the cell reads with about 20 uA at ss and the word line is open for 2.5 ns. Precharge then has 5 ns to restore them, and it leaves under 1 mV of difference at the five corners, and at most 1.35 mV in the 8 mismatch samples, as the next word line opens. When `pc_b` releases, its gate kicks both bitlines about 31 to 39 mV above the supply (`precharge_droop_mv` is negative); the kick is common to both lines, so the sense amplifier does not see it.
+The bitlines swing nearly to 0 V in a read, because the cell reads with about 20 uA at ss and the word line is open for 2.5 ns. Precharge then has 5 ns to restore them, and it leaves under 1 mV of difference at the five corners, and at most 1.34 mV in the 8 mismatch samples, as the next word line opens. When `pc_b` releases, its gate kicks both bitlines about 31 to 39 mV above the supply (`precharge_droop_mv` is negative); the kick is common to both lines, so the sense amplifier does not see it.
 
 ## Bench run times
 
-You can read what each bench costs in the CI run of a clean clone of commit 640caab (`.ci/run` with an empty HOME, 8 cores, one ngspice thread a run). Times come from the run folders that `signoff run` writes; a run's time is from its deck being written to its log closing, with the runs sharing the cores, so it is close to its CPU time.
+You can read what each bench costs in the CI run of a clean clone of commit 3dfb0e1 on 2026-12-25 (`.ci/run` with an empty HOME, 8 cores, one ngspice thread a run). Times come from the run folders that `signoff run` writes; a run's time is from its deck being written to its log closing, with the runs sharing the cores, so it is close to its CPU time.
 
 | Bench | Runs | Sum of run times | Wall time of the bench |
 |---|---|---|---|
-| `pattern_corner` | 5 corners and 8 samples at ss, 240 ns each, steps up to 200 ps | 114.8 min | 21.2 min |
-| `pattern_full` | tt, 980 ns | 32.5 min | 32.5 min |
-| `margins` | 8 points of 200 samples, read and write | 27.4 min | 4.6 min |
-| `sense` | ss, 200 samples | 19.7 min | 3.9 min |
-| `array` (`signoff/juram_array.toml`) | tt, ss, ff, 256 cells written twice and read | 13.2 min | 4.5 min |
-| `power` | tt, 190 ns | 7.0 min | 7.0 min |
-| `sleep` | ff and tt | 6.1 min | 4.6 min |
-| `access` | ss, 80 ns | 3.5 min | 3.5 min |
-| `baseline_match` | tt, 200 samples | 2.6 min | 0.5 min |
-| `hold` | ss, 200 samples | 1.6 min | 0.3 min |
-| `standby` | ff | 1.4 min | 1.4 min |
-| `rowdec` | 5 corners | 1.1 min | 0.5 min |
+| `pattern_corner` | 5 corners and 8 samples at ss, 245 ns each, steps up to 200 ps | 94.6 min | 17.5 min |
+| `pattern_full` | tt, 985 ns | 26.5 min | 26.5 min |
+| `margins` | 8 points of 200 samples, read and write | 20.0 min | 3.5 min |
+| `sense` | ss, 200 samples | 14.4 min | 2.9 min |
+| `array` (`signoff/juram_array.toml`) | tt, ss, ff, 256 cells written twice and read | 12.1 min | 4.1 min |
+| `model` | 5 corners | 6.5 min | 2.9 min |
+| `power` | tt, 195 ns | 6.2 min | 6.2 min |
+| `sleep` | ff and tt | 5.5 min | 3.6 min |
+| `access` | ss, 85 ns | 3.0 min | 3.0 min |
+| `baseline_match` | tt, 200 samples | 2.0 min | 0.4 min |
+| `flow` | the stock flow on two threads, timing at three corners | 1.4 min | 1.4 min |
+| `hold` | ss, 200 samples | 1.3 min | 0.3 min |
+| `standby` | ff | 1.2 min | 1.2 min |
+| `rowdec` | 5 corners | 0.8 min | 0.5 min |
 | `baseline`, `cell_leakage`, `sequencer`, `rules` | one each | under 0.1 min each | |
 
-The whole run took 44 min 38 s of wall time and 239 min 9 s of user time (3 min 19 s system), and ended with exit code 0: SIGNOFF OPEN for `juram` and for `juram_array`, with every open item on the pending list. `signoff run signoff/juram.toml` started the co-simulated benches first and finished about 38 minutes in; `pattern_full`, one run of 32.5 minutes, sets its length. The aims of 180 CPU-minutes and 30 minutes of wall time are missed: the 200 ps steps that `pattern_corner` needs (design notes, "A co-simulation stepped back") doubled its time.
+The three planted faults of `signoff/juram.toml` took 175 s (the cell fault reruns `model` at ss, ff, sf and fs), and the layout fault of `signoff/juram_array.toml` 5 s.
+
+The whole run took 39 min 22 s of wall time and 207 min 57 s of user time (3 min 13 s system), and ended with exit code 0: SIGNOFF OPEN for `juram` and for `juram_array`, with every open item on the pending list. The aims of 180 CPU-minutes and 30 minutes of wall time are missed. The co-simulated benches take 130 of the 208 CPU-minutes, and their time is set by the co-simulation's events, not by the step limit (design notes, "The pattern benches' time is in the co-simulation's events"). `pattern_full`, one run of 26.5 minutes, sets the wall time. Every bench took about a fifth less time than in the CI run of 640caab (239 CPU-minutes), with the same step limits in the pattern benches, so the user time of a run also varies with the state of the machine.
