@@ -120,7 +120,7 @@ The sweep, with its tables (`doc/failure_rate.md`, `doc/margins_vs_supply.md`), 
 
 ## Sequencer flow
 
-`flow/run_flow.sh` takes `juram_seq` through the kit's stock OpenROAD flow (synthesis, floorplan, placement, clock tree and routing), repaired at the slow and fast corners, and times the routed result with OpenSTA at each corner on its own, with extracted wires and a 5% derate. The clock is 400 MHz with 50 ps of uncertainty, and each macro control must settle within 1.0 ns of the edge that launches it.
+`flow/run_flow.sh` takes `juram_seq` through the kit's stock OpenROAD flow (synthesis, floorplan, placement, clock tree and routing), repaired at the slow and fast corners, and times the routed result with OpenSTA at each corner on its own, with extracted wires and a 5% derate. The clock is 400 MHz with 50 ps of uncertainty, and each macro control must settle within 1.0 ns of the edge that launches it. The figures below are from the `flow` bench in the CI run of 3dfb0e1, which gave the same figures as the design runs of 2026-12-24.
 
 | Figure | Value | Limit |
 |---|---|---|

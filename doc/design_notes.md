@@ -133,3 +133,7 @@ The first planted fault typed the pull-ups 3 um wide for 0.3 um. The margin mode
 ## The pattern benches' time is in the co-simulation's events
 
 After the CI run of 640caab the 200 ps steps of `pattern_corner` were taken to have doubled its time. They did not. At tt, with `rusage all` after the transient, the run took 509.8 CPU-s with 200 ps steps and 508.7 CPU-s with 400 ps (3395 and 3176 accepted time points, 15880 and 15456 iterations), and read 96 of 96 both times. The halving seen earlier came from making the sequencer clock digital. Each run spends about 85% of its time loading the devices, and about 990 of its 4400 time points are rejected, mostly steps that overran an Icarus event and were taken again. `trtol=20` and `itl4=40` changed neither count, and `abstol=1e-10 vntol=1e-5` saved 2%. The pattern benches keep their settings, so CI's user time stays near 240 CPU-minutes, above the 180 CPU-minute aim.
+
+## The attempt-3 search stood still
+
+The first searches of `model/optimise.py` returned attempt 2's cell at once, with or without the baseline match, and the solver reported success. The leakage function rounded every size to 0.1 nm before the model saw it, so the solver's own small steps changed nothing and it found a zero gradient. The leakage is now evaluated at the unrounded sizes, and only the candidate that is simulated is rounded, to the 0.01 um drawing grid. The searches recorded in `doc/attempts/leakage_3.md` are the runs after this fix.
