@@ -3,9 +3,12 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= 3
+# Eight simulations at once on eight cores took about half as long again as each alone, so
+# signoff runs at most four at a time; a 2-core machine runs two.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && echo 4 || echo $$n)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all array layout rules cosim flow sim test pytest signoff pending crossings sweeps leakage-sweep failure-sweep plots timing-diagram clean
+.PHONY: all array layout rules cosim flow sim test pytest signoff pending crossings sweeps leakage-sweep failure-sweep retention-sweep plots timing-diagram clean
 
 all: array cosim layout
 
@@ -14,7 +17,10 @@ array: build/spice/juram_array.sp
 build/spice/juram_array.sp: scripts/make_array.py
 	mkdir -p build/spice
 	$(PYTHON) scripts/make_array.py $@ --state build/spice/sleep_state.inc xmacro.xarray \
-	  --state build/spice/sleep_split_state.inc xarray
+	  --state build/spice/sleep_split_state.inc xarray \
+	  --nodeset build/spice/retention_state.inc xmacro.xarray \
+	  --nodeset build/spice/retention_split_state.inc xarray \
+	  --held build/spice/held_state.inc xmacro.xarray
 
 # drawn array, from the cell's sizes in its netlist
 layout: build/layout/juram_array.gds
@@ -27,7 +33,7 @@ rules: layout
 
 # co-simulated sequencer and pattern, one build per run
 COSIM_SOURCES := tb/juram_pattern.sv rtl/juram_seq.sv
-COSIM_RUNS := full corner access power
+COSIM_RUNS := full corner access power wake sleep
 
 cosim: $(COSIM_RUNS:%=build/cosim/pattern_%.vvp)
 
@@ -51,7 +57,7 @@ pytest:
 signoff:
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 # each block's shortest bench at the crossings that the corners leave out, outside CI
@@ -59,7 +65,7 @@ crossings: all
 	JOBS=$(JOBS) scripts/crossings.sh
 
 # sweeps too long for CI, recorded in doc/
-sweeps: leakage-sweep failure-sweep
+sweeps: leakage-sweep failure-sweep retention-sweep
 
 # held-cell leakage per bit against temperature, every corner at its own supply
 leakage-sweep:
@@ -69,6 +75,10 @@ leakage-sweep:
 # failure probability and cell margins against supply, every corner, both temperature ends
 failure-sweep:
 	$(PYTHON) scripts/failure_sweep.py --jobs $(JOBS)
+
+# whole macro's retention current against temperature, every corner at both supply ends
+retention-sweep: all
+	$(PYTHON) scripts/retention_vs_temperature.py --jobs $(JOBS)
 
 pending:
 	@echo "== signoff/pending"

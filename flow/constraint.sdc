@@ -14,17 +14,17 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# budget the requests
-# The requester runs on the same CLK4X and changes req, wr, addr and din between 0.2 ns and
-# 1.0 ns after the edge at clk.
-set requests [get_ports {req wr addr[*] din[*]}]
+# budget the requests and sleep
+# The requester runs on the same CLK4X and changes req, wr, addr, din and sleep between 0.2 ns
+# and 1.0 ns after the edge at clk.
+set requests [get_ports {req wr addr[*] din[*] sleep}]
 set_input_delay -clock clk -max 1.0 $requests
 set_input_delay -clock clk -min 0.2 $requests
 
 # budget the macro controls
 # Each control must settle within 1.0 ns of the edge that launches it, a quarter of a phase ahead
 # of the next step. wl_en, we and se leave on falling edges, so they count from those.
-set rising_controls [get_ports {ready pc_b a[*] d[*]}]
+set rising_controls [get_ports {ready slp pc_b a[*] d[*]}]
 set falling_controls [get_ports {wl_en we se}]
 set_output_delay -clock clk -max 1.5 $rising_controls
 set_output_delay -clock clk -min 0.0 $rising_controls

@@ -1,13 +1,17 @@
 // JURAM sequencer
 
-module juram_seq (
+module juram_seq #(
+  parameter int WAKE_CYCLES = 4  // rising edges from the fall of slp to ready
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        req,
   input  logic        wr,
   input  logic [3:0]  addr,
   input  logic [15:0] din,
+  input  logic        sleep,
   output logic        ready,
+  output logic        slp,
   output logic        pc_b,
   output logic        wl_en,
   output logic        we,
@@ -31,20 +35,40 @@ module juram_seq (
 
   assign core_rst_n = reset_sync[1];
 
-  // Rising edges since acceptance. It comes out of reset at 3 so that the first rising edge
-  // after the synchronised release raises ready.
+  // Rising edges since acceptance, held at 0 while idle, asleep or waking.
   logic [1:0] step;
   logic       write_cycle;
 
-  // accept a request and step through the cycle
+  // wake-up count
+  localparam int WAKE_BITS = WAKE_CYCLES > 0 ? $clog2(WAKE_CYCLES + 1) : 1;
+  logic [WAKE_BITS-1:0] wake;
+
+  // accept a request, step through the cycle, sleep and wake
+  // Reset holds the macro in retention, and the first rising edge after the synchronised release
+  // samples sleep. Only the entry leaves ready low with slp, wake and step all at 0, so the edge
+  // after it raises slp whatever sleep does then.
   always_ff @(posedge clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
       ready       <= 1'b0;
-      step        <= 2'd3;
+      slp         <= 1'b1;
+      wake        <= '0;
+      step        <= 2'd0;
       write_cycle <= 1'b0;
       pc_b        <= 1'b0;
       a           <= '0;
       d           <= '0;
+    end else if (slp) begin
+      if (!sleep) begin
+        slp   <= 1'b0;
+        wake  <= WAKE_BITS'(WAKE_CYCLES);
+        ready <= WAKE_CYCLES == 0;
+      end
+    end else if (wake != '0) begin
+      wake <= wake - 1'b1;
+      if (wake == 1)
+        ready <= 1'b1;
+    end else if (!ready && step == 2'd0) begin
+      slp <= 1'b1;
     end else if (ready) begin
       if (req) begin
         ready       <= 1'b0;
@@ -53,6 +77,8 @@ module juram_seq (
         pc_b        <= 1'b1;
         a           <= addr;
         d           <= din;
+      end else if (sleep) begin
+        ready <= 1'b0;
       end
     end else begin
       step <= step + 2'd1;

@@ -2,25 +2,34 @@
 
 .include juram_array.sp
 
-.subckt juram_macro vdd vss pc_b wl_en we se a0 a1 a2 a3
+.subckt juram_macro vdd vss slp pc_b wl_en we se a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 
-* control buffers on the macro supply
+* Two inner rails serve retention. The periphery runs from vddp behind a header, and the
+* cells' NMOS sources sit on vssa, which a diode raises once the source switch opens. The
+* precharge, the n-wells and everything that acts in retention stay on vdd.
+
+* control buffers, on the gated rail but for slp and the isolation gate
 xctrlbuf pc_b wl_en we se a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ pc_b_i wl_en_i we_i se_i a_i0 a_i1 a_i2 a_i3
++ slp hold hold_b
++ pc_b_i wl_en_i we_i se_i iso_i a_i0 a_i1 a_i2 a_i3
 + d_i0 d_i1 d_i2 d_i3 d_i4 d_i5 d_i6 d_i7 d_i8 d_i9 d_i10 d_i11 d_i12 d_i13 d_i14 d_i15
-+ vdd vss juram_ctrlbuf
++ slp_i slp_b_i vdd vddp vss vss juram_ctrlbuf
+
+* periphery header and array source bias
+xpgate vdd vss vddp slp_i slp_b_i hold hold_b juram_pgate
+xrailbias vssa vss slp_b_i juram_railbias
 
 * row decoder
-xrowdec a_i0 a_i1 a_i2 a_i3 wl_en_i
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss juram_rowdec
+xrowdec a_i0 a_i1 a_i2 a_i3 wl_en_i hold
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vddp vss vss juram_rowdec
 
 * core
 xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss vdd vss juram_array
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vssa vdd vss juram_array
 
 * precharge
 xpre0  bl0 blb0 pc_b_i vdd juram_precharge
@@ -41,46 +50,47 @@ xpre14 bl14 blb14 pc_b_i vdd juram_precharge
 xpre15 bl15 blb15 pc_b_i vdd juram_precharge
 
 * write drivers
-xwdrv0  bl0 blb0 d_i0 we_i vdd vss juram_wdrv
-xwdrv1  bl1 blb1 d_i1 we_i vdd vss juram_wdrv
-xwdrv2  bl2 blb2 d_i2 we_i vdd vss juram_wdrv
-xwdrv3  bl3 blb3 d_i3 we_i vdd vss juram_wdrv
-xwdrv4  bl4 blb4 d_i4 we_i vdd vss juram_wdrv
-xwdrv5  bl5 blb5 d_i5 we_i vdd vss juram_wdrv
-xwdrv6  bl6 blb6 d_i6 we_i vdd vss juram_wdrv
-xwdrv7  bl7 blb7 d_i7 we_i vdd vss juram_wdrv
-xwdrv8  bl8 blb8 d_i8 we_i vdd vss juram_wdrv
-xwdrv9  bl9 blb9 d_i9 we_i vdd vss juram_wdrv
-xwdrv10 bl10 blb10 d_i10 we_i vdd vss juram_wdrv
-xwdrv11 bl11 blb11 d_i11 we_i vdd vss juram_wdrv
-xwdrv12 bl12 blb12 d_i12 we_i vdd vss juram_wdrv
-xwdrv13 bl13 blb13 d_i13 we_i vdd vss juram_wdrv
-xwdrv14 bl14 blb14 d_i14 we_i vdd vss juram_wdrv
-xwdrv15 bl15 blb15 d_i15 we_i vdd vss juram_wdrv
+xwdrv0  bl0 blb0 d_i0 we_i vdd vddp vss juram_wdrv
+xwdrv1  bl1 blb1 d_i1 we_i vdd vddp vss juram_wdrv
+xwdrv2  bl2 blb2 d_i2 we_i vdd vddp vss juram_wdrv
+xwdrv3  bl3 blb3 d_i3 we_i vdd vddp vss juram_wdrv
+xwdrv4  bl4 blb4 d_i4 we_i vdd vddp vss juram_wdrv
+xwdrv5  bl5 blb5 d_i5 we_i vdd vddp vss juram_wdrv
+xwdrv6  bl6 blb6 d_i6 we_i vdd vddp vss juram_wdrv
+xwdrv7  bl7 blb7 d_i7 we_i vdd vddp vss juram_wdrv
+xwdrv8  bl8 blb8 d_i8 we_i vdd vddp vss juram_wdrv
+xwdrv9  bl9 blb9 d_i9 we_i vdd vddp vss juram_wdrv
+xwdrv10 bl10 blb10 d_i10 we_i vdd vddp vss juram_wdrv
+xwdrv11 bl11 blb11 d_i11 we_i vdd vddp vss juram_wdrv
+xwdrv12 bl12 blb12 d_i12 we_i vdd vddp vss juram_wdrv
+xwdrv13 bl13 blb13 d_i13 we_i vdd vddp vss juram_wdrv
+xwdrv14 bl14 blb14 d_i14 we_i vdd vddp vss juram_wdrv
+xwdrv15 bl15 blb15 d_i15 we_i vdd vddp vss juram_wdrv
 
 * sense amplifiers
-xsa0  bl0 blb0 se_i q0 vdd vss juram_sa
-xsa1  bl1 blb1 se_i q1 vdd vss juram_sa
-xsa2  bl2 blb2 se_i q2 vdd vss juram_sa
-xsa3  bl3 blb3 se_i q3 vdd vss juram_sa
-xsa4  bl4 blb4 se_i q4 vdd vss juram_sa
-xsa5  bl5 blb5 se_i q5 vdd vss juram_sa
-xsa6  bl6 blb6 se_i q6 vdd vss juram_sa
-xsa7  bl7 blb7 se_i q7 vdd vss juram_sa
-xsa8  bl8 blb8 se_i q8 vdd vss juram_sa
-xsa9  bl9 blb9 se_i q9 vdd vss juram_sa
-xsa10 bl10 blb10 se_i q10 vdd vss juram_sa
-xsa11 bl11 blb11 se_i q11 vdd vss juram_sa
-xsa12 bl12 blb12 se_i q12 vdd vss juram_sa
-xsa13 bl13 blb13 se_i q13 vdd vss juram_sa
-xsa14 bl14 blb14 se_i q14 vdd vss juram_sa
-xsa15 bl15 blb15 se_i q15 vdd vss juram_sa
+xsa0  bl0 blb0 se_i iso_i hold q0 vdd vddp vss vss juram_sa
+xsa1  bl1 blb1 se_i iso_i hold q1 vdd vddp vss vss juram_sa
+xsa2  bl2 blb2 se_i iso_i hold q2 vdd vddp vss vss juram_sa
+xsa3  bl3 blb3 se_i iso_i hold q3 vdd vddp vss vss juram_sa
+xsa4  bl4 blb4 se_i iso_i hold q4 vdd vddp vss vss juram_sa
+xsa5  bl5 blb5 se_i iso_i hold q5 vdd vddp vss vss juram_sa
+xsa6  bl6 blb6 se_i iso_i hold q6 vdd vddp vss vss juram_sa
+xsa7  bl7 blb7 se_i iso_i hold q7 vdd vddp vss vss juram_sa
+xsa8  bl8 blb8 se_i iso_i hold q8 vdd vddp vss vss juram_sa
+xsa9  bl9 blb9 se_i iso_i hold q9 vdd vddp vss vss juram_sa
+xsa10 bl10 blb10 se_i iso_i hold q10 vdd vddp vss vss juram_sa
+xsa11 bl11 blb11 se_i iso_i hold q11 vdd vddp vss vss juram_sa
+xsa12 bl12 blb12 se_i iso_i hold q12 vdd vddp vss vss juram_sa
+xsa13 bl13 blb13 se_i iso_i hold q13 vdd vddp vss vss juram_sa
+xsa14 bl14 blb14 se_i iso_i hold q14 vdd vddp vss vss juram_sa
+xsa15 bl15 blb15 se_i iso_i hold q15 vdd vddp vss vss juram_sa
 
 * Control lines cross 16 columns of 2.6 um; bitlines run about 10 um through the
 * periphery. Both at 0.2 fF/um until the macro is drawn.
 cpc pc_b_i vss 8f
 cwe we_i vss 8f
 cse se_i vss 8f
+ciso iso_i vss 8f
 cbl0 bl0 vss 2f
 cblb0 blb0 vss 2f
 cbl1 bl1 vss 2f

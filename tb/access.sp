@@ -4,6 +4,9 @@
 .include tb/juram_cosim.inc
 .model juram_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pattern_access.vvp"] delay={logic_delay}
 
+* reset pulse after power-up
+vreset reset_source 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 3n 0 3.05n {vdd})
+
 * measurement clock
 * The sequencer's clock is digital, so this copy, which drives nothing, crosses half supply at
 * each of its edges for the access measurement.
@@ -17,7 +20,7 @@ set num_threads=1
 save v(vdd) v(clk) v(done) v(mark) v(good0) v(good1) v(good2) v(good3) v(good4) v(good5) v(good6) v(good7) v(good8) v(good9)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 * let steps grow to 400 ps between operations, since the print step alone would cap them at 100 ps
-tran 100p 85n 0 400p
+tran 100p 95n 0 400p
 
 * both timed reads must read back right
 let last = length(time) - 1

@@ -26,7 +26,7 @@ aclock 0 clk_digital clock_oscillator
 + duty_cycle=0.5 init_phase={360 * (0.5 - clock_rise / clock_period)} rise_delay=1p fall_delay=1p
 
 * reset
-vreset reset_source 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 3n 0 3.05n {vdd})
+* Each deck drives rst_n through 50 ohm from a source of its own, reset_source.
 rreset reset_source rst_n 50
 
 * sample reset and q
@@ -39,18 +39,20 @@ aread [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
 
 * sequencer and pattern in Icarus
 * Each deck gives the model juram_logic with its compiled pattern. The drive bits leave
-* inverted (~), because a bench inverter turns them back before the macro pins.
+* inverted (~), because a bench inverter turns them back before the macro pins. The pattern
+* sends slp inverted already, so its bit passes as it is.
 alogic [clk_digital rst_n_digital
 + q15_digital q14_digital q13_digital q12_digital q11_digital q10_digital q9_digital q8_digital q7_digital q6_digital q5_digital q4_digital q3_digital q2_digital q1_digital q0_digital]
-+ [~pc_b_digital ~wl_en_digital ~we_digital ~se_digital ~a3_digital ~a2_digital ~a1_digital ~a0_digital
++ [slp_b_digital ~pc_b_digital ~wl_en_digital ~we_digital ~se_digital ~a3_digital ~a2_digital ~a1_digital ~a0_digital
 + ~d15_digital ~d14_digital ~d13_digital ~d12_digital ~d11_digital ~d10_digital ~d9_digital ~d8_digital ~d7_digital ~d6_digital ~d5_digital ~d4_digital ~d3_digital ~d2_digital ~d1_digital ~d0_digital
 + good9_digital good8_digital good7_digital good6_digital good5_digital good4_digital good3_digital good2_digital good1_digital good0_digital done_digital chk_digital mark_digital]
 + juram_logic
 
 * drive the macro pins through inverters
-adrive [pc_b_digital wl_en_digital we_digital se_digital a0_digital a1_digital a2_digital a3_digital d0_digital d1_digital d2_digital d3_digital d4_digital d5_digital d6_digital d7_digital d8_digital d9_digital d10_digital d11_digital d12_digital d13_digital d14_digital d15_digital]
-+ [pc_b_drive wl_en_drive we_drive se_drive a0_drive a1_drive a2_drive a3_drive d0_drive d1_drive d2_drive d3_drive d4_drive d5_drive d6_drive d7_drive d8_drive d9_drive d10_drive d11_drive d12_drive d13_drive d14_drive d15_drive] drive_bridge
+adrive [slp_b_digital pc_b_digital wl_en_digital we_digital se_digital a0_digital a1_digital a2_digital a3_digital d0_digital d1_digital d2_digital d3_digital d4_digital d5_digital d6_digital d7_digital d8_digital d9_digital d10_digital d11_digital d12_digital d13_digital d14_digital d15_digital]
++ [slp_drive pc_b_drive wl_en_drive we_drive se_drive a0_drive a1_drive a2_drive a3_drive d0_drive d1_drive d2_drive d3_drive d4_drive d5_drive d6_drive d7_drive d8_drive d9_drive d10_drive d11_drive d12_drive d13_drive d14_drive d15_drive] drive_bridge
 .model drive_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
+xdrive_slp slp_drive slp bench_vdd 0 juram_bench_inverter
 xdrive_pc_b pc_b_drive pc_b bench_vdd 0 juram_bench_inverter
 xdrive_wl_en wl_en_drive wl_en bench_vdd 0 juram_bench_inverter
 xdrive_we we_drive we bench_vdd 0 juram_bench_inverter
@@ -115,8 +117,14 @@ astatus [good0_digital good1_digital good2_digital good3_digital good4_digital g
 + [good0 good1 good2 good3 good4 good5 good6 good7 good8 good9 done chk mark] status_bridge
 .model status_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
+* cells held in a known state at power-up
+* The operating point finds the macro asleep, and at ss and -40 C it fell back to gmin stepping,
+* which left every cell between its states; all 256 then resolved together at the wake-up and
+* the run stopped there with a timestep too small. Each cell's high node starts at the supply.
+.include tb/held_state.inc
+
 * macro
-xmacro vdd 0 pc_b wl_en we se a0 a1 a2 a3
+xmacro vdd 0 slp pc_b wl_en we se a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + juram_macro

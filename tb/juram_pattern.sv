@@ -7,7 +7,7 @@ module juram_pattern #(
   parameter string RUN = "full"
 ) (
   input  wire [17:0] pins,    // clk, rst_n, q[15:0]
-  output wire [23:0] drive,   // pc_b, wl_en, we, se, a[3:0], d[15:0]
+  output wire [24:0] drive,   // slp inverted, pc_b, wl_en, we, se, a[3:0], d[15:0]
   output wire [12:0] status   // good[9:0], done, chk, mark
 );
 
@@ -19,7 +19,8 @@ module juram_pattern #(
   logic        wr = 1'b0;
   logic [3:0]  addr = '0;
   logic [15:0] din = '0;
-  logic        ready, pc_b, wl_en, we, se;
+  logic        sleep = 1'b0;
+  logic        ready, slp, pc_b, wl_en, we, se;
   logic [3:0]  a;
   logic [15:0] d;
 
@@ -30,7 +31,9 @@ module juram_pattern #(
   logic       chk = 1'b0;
   logic       mark = 1'b0;
 
-  assign drive = {pc_b, wl_en, we, se, a, d};
+  // d_cosim starts every output at 0 in the operating point. slp leaves inverted, so that the
+  // operating point finds the macro asleep, as the sequencer's reset holds it.
+  assign drive = {~slp, pc_b, wl_en, we, se, a, d};
   assign status = {good, done, chk, mark};
 
   // planned operations; a read holds its expected data
@@ -42,6 +45,13 @@ module juram_pattern #(
   bit          op_check[MAX_OPS];
   bit          op_mark[MAX_OPS];
   int          op_count = 0;
+
+  // The wake and sleep runs mark the reads after a wake-up, from the edge that raises ready to
+  // the end of the run. The sleep run also sleeps before one planned operation.
+  bit          wake_mark = 1'b0;
+  bit          wake_armed = 1'b0;
+  bit          wake_q_check = 1'b0;
+  int          sleep_before = -1;
 
   logic [15:0] contents[16];
   logic [15:0] last_read = 'x;
@@ -137,6 +147,25 @@ module juram_pattern #(
     plan_read(1, 1'b0);
   endtask
 
+  // read the checkerboard held through retention, every word and word 0 again
+  task automatic read_held();
+    foreach (contents[word])
+      contents[word] = checkerboard(word);
+    for (int word = 0; word < 16; word++)
+      plan_read(word, 1'b1);
+    plan_read(0, 1'b1);
+  endtask
+
+  // write two words, sleep and read them back
+  task automatic sleep_between();
+    plan_write(0, 16'h5555);
+    plan_write(15, 16'hAAAA);
+    sleep_before = op_count;
+    plan_read(0, 1'b1);
+    plan_read(15, 1'b1);
+    plan_read(0, 1'b1);
+  endtask
+
   // plan the run
   initial begin
     foreach (checks_left[word])
@@ -156,6 +185,16 @@ module juram_pattern #(
       end
       "power":
         alternate();
+      "wake": begin
+        wake_mark = 1'b1;
+        wake_armed = 1'b1;
+        read_held();
+      end
+      "sleep": begin
+        wake_mark = 1'b1;
+        wake_q_check = 1'b1;
+        sleep_between();
+      end
       default:
         $fatal(1, "pattern: unknown run %s", RUN);
     endcase
@@ -187,15 +226,23 @@ module juram_pattern #(
     present(0);
   end
 
+  // add one checked word to the good bits
+  task automatic count_good(input int right);
+    good_count += right;
+    checked_bits += 16;
+    good <= good_count;
+  endtask
+
   // count the good bits 7.5 ns after a checked read is taken
   always @(posedge clk) begin
     if (req && ready) begin
       taken_op = next_op;
       rises = 0;
       chk <= op_check[taken_op];
-      mark <= op_mark[taken_op];
+      if (!wake_mark)
+        mark <= op_mark[taken_op];
       next_op++;
-      if (next_op < op_count)
+      if (next_op < op_count && next_op != sleep_before)
         present(next_op);
       else
         req <= 1'b0;
@@ -207,20 +254,63 @@ module juram_pattern #(
         for (int bit_index = 0; bit_index < 16; bit_index++)
           if (q[bit_index] === op_data[taken_op][bit_index])
             right++;
-        good_count += right;
-        checked_bits += 16;
-        good <= good_count;
+        count_good(right);
         $display("pattern: %0t ps, word %0d read %h, expected %h, %0d of 16 bits good", $time,
                  op_addr[taken_op], q, op_data[taken_op], right);
       end
       if (rises == 3 && taken_op == op_count - 1) begin
         done <= 1'b1;
+        if (wake_mark)
+          mark <= 1'b0;
         $display("pattern: %0t ps, run %s finished, %0d of %0d checked bits good", $time, RUN,
                  good_count, checked_bits);
       end
       if (rises == 4) begin
         chk <= 1'b0;
-        mark <= 1'b0;
+        if (!wake_mark)
+          mark <= 1'b0;
+      end
+    end
+  end
+
+  // sleep for 8 periods once ready is high and the operations before the sleep are taken
+  // sleep rises at a rising edge that finds ready high, and the next edge begins the entry.
+  // The next operation is presented as sleep falls and waits through the wake-up.
+  int sleep_edges = 0;
+
+  always @(posedge clk) begin
+    if (next_op == sleep_before && !req) begin
+      if (sleep_edges == 0 && ready === 1'b1) begin
+        sleep <= 1'b1;
+        sleep_edges = 1;
+        $display("pattern: %0t ps, sleep raised", $time);
+      end else if (sleep_edges > 0 && sleep_edges < 8) begin
+        sleep_edges++;
+      end else if (sleep_edges == 8) begin
+        sleep <= 1'b0;
+        sleep_before = -1;
+        wake_armed = 1'b1;
+        present(next_op);
+        $display("pattern: %0t ps, sleep dropped", $time);
+      end
+    end
+  end
+
+  // mark the first rise of ready after the wake-up
+  // In the sleep run q must still be low there, since the output latch wakes holding 0.
+  always @(posedge ready) begin
+    if (wake_armed) begin
+      wake_armed = 1'b0;
+      mark <= 1'b1;
+      $display("pattern: %0t ps, ready after the wake-up", $time);
+      if (wake_q_check) begin
+        int right;
+        right = 0;
+        for (int bit_index = 0; bit_index < 16; bit_index++)
+          if (q[bit_index] === 1'b0)
+            right++;
+        count_good(right);
+        $display("pattern: %0t ps, q %h as ready rises, %0d of 16 bits low", $time, q, right);
       end
     end
   end

@@ -13,19 +13,28 @@ module juram_seq_tb;
   logic        wr = 1'b0;
   logic [3:0]  addr = '0;
   logic [15:0] din = '0;
-  logic        ready, pc_b, wl_en, we, se;
+  logic        sleep = 1'b0;
+  logic        ready, slp, pc_b, wl_en, we, se;
   logic [3:0]  a;
   logic [15:0] d;
 
   juram_seq dut (.*);
 
-  always #(PERIOD / 2) clk = ~clk;
+  // The bench follows the sequencer's own wake-up, whatever its default.
+  int          wake_cycles = dut.WAKE_CYCLES;
+
+  // keep the clock on its grid while it is stopped
+  bit          clock_running = 1'b1;
+
+  always #(PERIOD / 2)
+    if (clock_running)
+      clk = ~clk;
 
   // failure log
   int          failures = 0;
   int          checks = 0;
-  logic [24:0] unknown_seen = '0;
-  logic [24:0] phase_unknown = '0;
+  logic [25:0] unknown_seen = '0;
+  logic [25:0] phase_unknown = '0;
   bit          reset_applied = 1'b0;
 
   task automatic fail(input string what);
@@ -44,8 +53,13 @@ module juram_seq_tb;
   int          executed = 0;
 
   // macro model
+  // q is clamped low while slp is high and then changes only on a read, so it is low from every
+  // reset until the next read.
   logic [15:0] memory[16];
-  logic [15:0] q;
+  logic [15:0] q = 'x;
+  bit          first_read_due = 1'b0;
+  int          resets = 0;
+  int          first_reads = 0;
   logic [3:0]  write_addr;
   logic [15:0] write_data;
   bit          write_open = 1'b0;
@@ -85,8 +99,17 @@ module juram_seq_tb;
     write_open = 1'b0;
   end
 
+  always @(posedge slp)
+    q = '0;
+
   always @(posedge se) begin
-    q = memory[a];
+    if (first_read_due && q === '0)
+      first_reads++;
+    first_read_due = 1'b0;
+    if (slp !== 1'b0)
+      fail("se rose in retention");
+    else
+      q = memory[a];
     execute(1'b0, a, q);
   end
 
@@ -104,16 +127,18 @@ module juram_seq_tb;
       fail("se fell while precharge was off, so the sense nodes share charge with floating bitlines");
 
   // reference schedule, in half periods since acceptance; 8 means idle
-  // After a release the synchroniser takes two rising edges, and the third raises ready. A release
-  // that falls exactly on a rising edge may or may not count that edge, so the check after the
-  // second edge takes whichever the sequencer did.
+  // After a release the synchroniser takes two rising edges, and the third samples sleep. A
+  // release that falls exactly on a rising edge may or may not count that edge, so the check after
+  // the second edge takes whichever the sequencer did.
   int          half_steps = 8;
   int          sync_edges = 2;
   realtime     release_time = -1;
   bit          release_on_edge = 1'b0;
   bit          release_undecided = 1'b0;
   bit          ref_ready = 1'b0;
-  bit          ref_fresh = 1'b0;
+  bit          ref_slp = 1'b0;
+  bit          ref_entering = 1'b0;
+  int          ref_wake = 0;
   bit          ref_write = 1'b0;
   logic [3:0]  ref_a = '0;
   logic [15:0] ref_d = '0;
@@ -127,12 +152,24 @@ module juram_seq_tb;
     half_steps = 8;
     sync_edges = 0;
     ref_ready = 1'b0;
-    ref_fresh = 1'b1;
+    ref_slp = 1'b1;
+    ref_entering = 1'b0;
+    ref_wake = 0;
     ref_write = 1'b0;
     ref_a = '0;
     ref_d = '0;
     reset_applied = 1'b1;
+    first_read_due = 1'b1;
+    resets++;
   end
+
+  // drop slp and count the wake-up
+  task automatic ref_wake_up();
+    ref_slp = 1'b0;
+    ref_wake = wake_cycles;
+    if (wake_cycles == 0)
+      ref_ready = 1'b1;
+  endtask
 
   function automatic bit at_release();
     return $realtime > release_time - 0.0005 && $realtime < release_time + 0.0005;
@@ -145,6 +182,16 @@ module juram_seq_tb;
           sync_edges++;
         if (sync_edges == 2 && release_on_edge)
           release_undecided = 1'b1;
+      end else if (ref_slp) begin
+        if (sleep === 1'b0)
+          ref_wake_up();
+      end else if (ref_wake > 0) begin
+        ref_wake--;
+        if (ref_wake == 0)
+          ref_ready = 1'b1;
+      end else if (ref_entering) begin
+        ref_entering = 1'b0;
+        ref_slp = 1'b1;
       end else if (ref_ready && req === 1'b1) begin
         if (presented_id != taken)
           fail($sformatf("took request %0d while request %0d was due", presented_id, taken));
@@ -169,12 +216,14 @@ module juram_seq_tb;
         ref_d = din;
         accept_time = $realtime;
         -> accepted;
+      end else if (ref_ready && sleep === 1'b1) begin
+        ref_ready = 1'b0;
+        ref_entering = 1'b1;
       end else begin
         if (half_steps < 8)
           half_steps++;
-        if (ref_fresh || half_steps == 6)
+        if (half_steps == 6)
           ref_ready = 1'b1;
-        ref_fresh = 1'b0;
       end
     end
   end
@@ -183,20 +232,20 @@ module juram_seq_tb;
     if (rst_n && half_steps < 8)
       half_steps++;
 
-  function automatic logic [24:0] expected_outputs();
+  function automatic logic [25:0] expected_outputs();
     bit busy = half_steps < 8;
     bit word_line = half_steps == 1 || half_steps == 2;
     bit sensing = half_steps == 3 || half_steps == 4;
-    return {ref_ready, busy && half_steps <= 3, word_line, ref_write && word_line,
+    return {ref_slp, ref_ready, busy && half_steps <= 3, word_line, ref_write && word_line,
             !ref_write && sensing, ref_a, ref_d};
   endfunction
 
-  function automatic string difference(input logic [24:0] seen, input logic [24:0] want);
-    string names[5] = '{"ready", "pc_b", "wl_en", "we", "se"};
+  function automatic string difference(input logic [25:0] seen, input logic [25:0] want);
+    string names[6] = '{"slp", "ready", "pc_b", "wl_en", "we", "se"};
     string text = "";
-    for (int i = 0; i < 5; i++)
-      if (seen[24 - i] !== want[24 - i])
-        text = {text, $sformatf(" %s %b not %b", names[i], seen[24 - i], want[24 - i])};
+    for (int i = 0; i < 6; i++)
+      if (seen[25 - i] !== want[25 - i])
+        text = {text, $sformatf(" %s %b not %b", names[i], seen[25 - i], want[25 - i])};
     if (seen[19:16] !== want[19:16])
       text = {text, $sformatf(" a %h not %h", seen[19:16], want[19:16])};
     if (seen[15:0] !== want[15:0])
@@ -204,14 +253,24 @@ module juram_seq_tb;
     return text;
   endfunction
 
+  function automatic string ref_state();
+    if (ref_slp)
+      return "asleep";
+    if (ref_wake > 0)
+      return "waking";
+    if (ref_entering)
+      return "entering retention";
+    return "idle";
+  endfunction
+
   // compare every output with the reference after every edge
   task automatic check_outputs();
-    logic [24:0] seen, want;
-    seen = {ready, pc_b, wl_en, we, se, a, d};
+    logic [25:0] seen, want;
+    seen = {slp, ready, pc_b, wl_en, we, se, a, d};
     want = expected_outputs();
     checks++;
     if (reset_applied)
-      for (int i = 0; i < 25; i++)
+      for (int i = 0; i < 26; i++)
         if (seen[i] !== 1'b0 && seen[i] !== 1'b1) begin
           unknown_seen[i] = 1'b1;
           phase_unknown[i] = 1'b1;
@@ -219,13 +278,17 @@ module juram_seq_tb;
     if (seen !== want && half_steps < 8)
       fail($sformatf("%0d half periods after acceptance:%s", half_steps, difference(seen, want)));
     else if (seen !== want)
-      fail($sformatf("idle:%s", difference(seen, want)));
+      fail($sformatf("%s:%s", ref_state(), difference(seen, want)));
     if (we === 1'b1 && pc_b !== 1'b1)
       fail("we high while precharge was on");
     if (wl_en === 1'b1 && pc_b !== 1'b1)
       fail("wl_en high while precharge was on");
     if (se === 1'b1 && we === 1'b1)
       fail("se and we high together");
+    if (slp === 1'b1 && {ready, pc_b, wl_en, we, se} !== 5'b0)
+      fail("ready, pc_b, wl_en, we or se high in retention");
+    if (first_read_due && q !== '0)
+      fail($sformatf("q is %h between a reset and the first read", q));
   endtask
 
   always @(clk) begin
@@ -250,7 +313,7 @@ module juram_seq_tb;
   always @(negedge rst_n)
     last_reset = $realtime;
 
-  always @(ready or pc_b or wl_en or we or se or a or d)
+  always @(slp or ready or pc_b or wl_en or we or se or a or d)
     if (reset_applied && $realtime != last_edge && $realtime != last_reset)
       fail("an output changed between clock edges");
 
@@ -321,9 +384,8 @@ module juram_seq_tb;
       return;
     release_undecided = 1'b0;
     release_on_edge = 1'b0;
-    if (ready === 1'b1 && !ref_ready) begin
-      ref_ready = 1'b1;
-      ref_fresh = 1'b0;
+    if (slp === 1'b0 && ref_slp) begin
+      ref_wake_up();
       earliest -= PERIOD;
       $display("%t  the release on the rising edge counted that edge", $realtime);
     end else begin
@@ -333,6 +395,7 @@ module juram_seq_tb;
 
   // hold reset for a while, then note when the next request may be taken
   // The release time is set before the wait, so the reference knows it on an edge at that time.
+  // The time noted holds when sleep is low at the first edge after the synchronised release.
   task automatic reset_pulse(input realtime width);
     realtime since_rise;
     rst_n = 1'b0;
@@ -341,7 +404,7 @@ module juram_seq_tb;
     release_on_edge = since_rise > -0.0005 && since_rise < 0.0005;
     #(width);
     rst_n = 1'b1;
-    earliest = next_rise_after($realtime) + 3 * PERIOD;
+    earliest = next_rise_after($realtime) + (3 + wake_cycles) * PERIOD;
   endtask
 
   // release reset at an offset from a rising edge, with a write waiting, and read the word back
@@ -368,6 +431,236 @@ module juram_seq_tb;
   function automatic logic [15:0] checkerboard(input int word);
     return word % 2 ? 16'hAAAA : 16'h5555;
   endfunction
+
+  // stand 0.6 ns after a rising edge, with ready high at the next one
+  task automatic wait_ready();
+    do
+      @(posedge clk);
+    while ($realtime + PERIOD < earliest - 0.001);
+    #0.6;
+  endtask
+
+  // raise sleep while idle and return the next rising edge, where the entry begins
+  task automatic enter_sleep(output realtime entry_edge);
+    wait_ready();
+    sleep <= 1'b1;
+    entry_edge = next_rise_after($realtime);
+  endtask
+
+  // drop sleep and note when the next request may be taken
+  // The wake-up starts at the first rising edge after the one that raised slp.
+  task automatic drop_sleep(input realtime slp_edge);
+    realtime wake_edge;
+    wake_edge = next_rise_after($realtime);
+    if (wake_edge < slp_edge + PERIOD - 0.001)
+      wake_edge = slp_edge + PERIOD;
+    sleep <= 1'b0;
+    earliest = wake_edge + (wake_cycles + 1) * PERIOD;
+  endtask
+
+  // restart a stopped clock 0.5 ns before its next edge on the grid, and return the first rise
+  task automatic restart_clock(output realtime first_rise);
+    realtime first_edge;
+    first_rise = next_rise_after($realtime + 0.5);
+    first_edge = clk ? first_rise - PERIOD / 2 : first_rise;
+    if (first_edge < $realtime + 0.5) begin
+      first_rise += PERIOD;
+      first_edge += PERIOD;
+    end
+    #(first_edge - 0.5 - $realtime);
+    clock_running = 1'b1;
+  endtask
+
+  function automatic string operation(input bit write);
+    return write ? "write" : "read";
+  endfunction
+
+  function automatic string level(input bit high);
+    return high ? "high" : "low";
+  endfunction
+
+  // raise sleep at a phase of a read or a write, wake and read the word back
+  // The operation ends and ready is high for one rising edge, which begins the entry.
+  task automatic sleep_during(input bit write, input int phase);
+    int          failures_before = failures;
+    logic [3:0]  word = next_noise();
+    realtime     accept_edge, offset;
+    wait_ready();
+    accept_edge = next_rise_after($realtime);
+    offset = (phase - 1) * PERIOD / 2 + 0.3;
+    fork
+      send(write, word, next_noise(), 0);
+      begin
+        #(accept_edge + offset - $realtime);
+        sleep <= 1'b1;
+      end
+    join
+    #(accept_edge + 7 * PERIOD + 0.6 - $realtime);
+    drop_sleep(accept_edge + 5 * PERIOD);
+    send(1'b0, word, next_noise(), 1.0);
+    $display("%t  sleep raised %5.2f ns after the edge taking a %-5s: failures %0d", $realtime, offset,
+             operation(write), failures - failures_before);
+  endtask
+
+  // hold a request through retention and the wake-up, presented at an offset from the entry edge
+  // A request presented before the entry edge is taken there, and the entry follows its cycle.
+  task automatic request_through_sleep(input bit write, input realtime offset);
+    int          failures_before = failures;
+    logic [3:0]  word = next_noise();
+    realtime     entry_edge, slp_edge;
+    enter_sleep(entry_edge);
+    slp_edge = entry_edge + (offset < 0 ? 5 : 1) * PERIOD;
+    fork
+      send(write, word, next_noise(), entry_edge + offset - $realtime);
+      begin
+        #(slp_edge + 4 * PERIOD + 0.6 - $realtime);
+        drop_sleep(slp_edge);
+      end
+    join
+    send(1'b0, word, next_noise(), 1.0);
+    $display("%t  %-5s presented %5.2f ns after the entry edge: failures %0d", $realtime,
+             operation(write), offset, failures - failures_before);
+  endtask
+
+  // stop the clock in retention for 50 ns or more, then restart it on its grid
+  // With drop_first, sleep falls and a read is presented while the clock is stopped, so the first
+  // rising edge after the restart starts the wake-up.
+  task automatic stop_clock_in_sleep(input bit drop_first, input bit stop_high);
+    int          failures_before = failures;
+    logic [3:0]  word = next_noise();
+    realtime     entry_edge, first_rise;
+    enter_sleep(entry_edge);
+    #(entry_edge + PERIOD - $realtime);
+    if (stop_high)
+      @(posedge clk);
+    else
+      @(negedge clk);
+    #0.3;
+    clock_running = 1'b0;
+    repeat (5) begin
+      #10;
+      check_outputs();
+    end
+    if (drop_first) begin
+      fork
+        send(1'b0, word, next_noise(), 20.0);
+        begin
+          #10;
+          sleep <= 1'b0;
+          repeat (5) begin
+            #10;
+            check_outputs();
+          end
+          restart_clock(first_rise);
+          earliest = first_rise + (wake_cycles + 1) * PERIOD;
+        end
+      join
+    end else begin
+      restart_clock(first_rise);
+      #(first_rise + 3 * PERIOD + 0.6 - $realtime);
+      drop_sleep(entry_edge + PERIOD);
+      send(1'b0, word, next_noise(), 1.0);
+    end
+    $display("%t  clock stopped %s, first rise at %.2f ns with sleep %s: failures %0d", $realtime,
+             level(stop_high), first_rise, level(!drop_first), failures - failures_before);
+  endtask
+
+  // reset in retention, with sleep still high after the release or low before it
+  task automatic reset_in_sleep(input bit sleep_after);
+    int          failures_before = failures;
+    logic [3:0]  word = next_noise();
+    realtime     entry_edge;
+    enter_sleep(entry_edge);
+    #(entry_edge + 3 * PERIOD + 0.9 - $realtime);
+    if (sleep_after) begin
+      reset_pulse(4.0);
+      #(8 * PERIOD);
+      drop_sleep(0);
+      send(1'b1, word, next_noise(), 1.0);
+    end else begin
+      fork
+        reset_pulse(4.0);
+        begin
+          #1.0;
+          sleep <= 1'b0;
+        end
+        send(1'b1, word, next_noise(), 2.0);
+      join
+    end
+    send(1'b0, word, next_noise(), 0);
+    $display("%t  reset in retention with sleep %s after the release: failures %0d", $realtime,
+             level(sleep_after), failures - failures_before);
+  endtask
+
+  // reset between the entry edge and slp, or one edge into the wake-up
+  task automatic reset_in_transition(input bit waking);
+    int          failures_before = failures;
+    realtime     entry_edge;
+    string       where = "between the entry edge and slp";
+    enter_sleep(entry_edge);
+    if (waking) begin
+      where = "one edge into the wake-up";
+      #(entry_edge + 2 * PERIOD + 0.6 - $realtime);
+      drop_sleep(entry_edge + PERIOD);
+      #(2 * PERIOD);
+    end else begin
+      #(entry_edge + 0.6 - $realtime);
+      sleep <= 1'b0;
+    end
+    reset_pulse(3.0);
+    send(1'b0, next_noise(), next_noise(), 0);
+    $display("%t  reset %s: failures %0d", $realtime, where, failures - failures_before);
+  endtask
+
+  // drop sleep before slp has risen; the entry still completes
+  task automatic short_sleep();
+    int          failures_before = failures;
+    realtime     entry_edge;
+    enter_sleep(entry_edge);
+    #(entry_edge + 0.6 - $realtime);
+    drop_sleep(entry_edge + PERIOD);
+    send(1'b0, next_noise(), next_noise(), 0.4);
+    $display("%t  sleep dropped right after the entry edge: failures %0d", $realtime,
+             failures - failures_before);
+  endtask
+
+  // raise sleep again some rising edges after slp falls, with or without a request
+  // It counts from the first rising edge with ready high, unless a request is taken there.
+  task automatic sleep_during_wake(input int edges, input bit with_request);
+    int          failures_before = failures;
+    logic [3:0]  word = next_noise();
+    realtime     entry_edge, wake_edge, slp_edge;
+    string       waiting = "";
+    enter_sleep(entry_edge);
+    #(entry_edge + 2 * PERIOD + 0.6 - $realtime);
+    drop_sleep(entry_edge + PERIOD);
+    wake_edge = entry_edge + 3 * PERIOD;
+    #(wake_edge + edges * PERIOD + 0.6 - $realtime);
+    sleep <= 1'b1;
+    if (with_request) begin
+      waiting = " with a write waiting";
+      send(1'b1, word, next_noise(), 0);
+      slp_edge = wake_edge + (wake_cycles + 6) * PERIOD;
+    end else begin
+      slp_edge = wake_edge + (wake_cycles + 2) * PERIOD;
+    end
+    #(slp_edge + 2 * PERIOD + 0.6 - $realtime);
+    drop_sleep(slp_edge);
+    send(1'b0, word, next_noise(), 1.0);
+    $display("%t  sleep raised %0d edges into the wake-up%s: failures %0d", $realtime, edges, waiting,
+             failures - failures_before);
+  endtask
+
+  // pulse req in retention and drop it before the wake-up; it must be ignored
+  task automatic pulse_in_sleep();
+    int          failures_before = failures;
+    realtime     entry_edge;
+    enter_sleep(entry_edge);
+    pulse_while_busy(entry_edge + 2 * PERIOD + 0.6 - $realtime, 3 * PERIOD);
+    drop_sleep(entry_edge + PERIOD);
+    send(1'b0, next_noise(), next_noise(), 0.4);
+    $display("%t  req pulsed in retention: failures %0d", $realtime, failures - failures_before);
+  endtask
 
   initial begin
     $timeformat(-9, 2, " ns", 10);
@@ -434,6 +727,37 @@ module juram_seq_tb;
     foreach (release_offsets[k])
       release_at(release_offsets[k], k);
 
+    $display("%t  sleep raised at every half period of a read and of a write", $realtime);
+    for (int phase = 0; phase <= 8; phase++) begin
+      sleep_during(1'b0, phase);
+      sleep_during(1'b1, phase);
+    end
+
+    $display("%t  requests held through retention and the wake-up", $realtime);
+    request_through_sleep(1'b1, -0.3);
+    request_through_sleep(1'b0, 0.6);
+    request_through_sleep(1'b1, 3 * PERIOD + 1.6);
+    request_through_sleep(1'b0, 6 * PERIOD + 1.0);
+    pulse_in_sleep();
+    short_sleep();
+
+    $display("%t  clock stopped in retention", $realtime);
+    stop_clock_in_sleep(1'b1, 1'b0);
+    stop_clock_in_sleep(1'b0, 1'b0);
+    stop_clock_in_sleep(1'b1, 1'b1);
+    stop_clock_in_sleep(1'b0, 1'b1);
+
+    $display("%t  reset in retention and around it", $realtime);
+    reset_in_sleep(1'b1);
+    reset_in_sleep(1'b0);
+    reset_in_transition(1'b0);
+    reset_in_transition(1'b1);
+
+    $display("%t  sleep raised again during the wake-up", $realtime);
+    for (int edges = 0; edges < wake_cycles; edges++)
+      sleep_during_wake(edges, 1'b0);
+    sleep_during_wake(0, 1'b1);
+
     #30;
     $display("%t  %0d requests issued, %0d taken, %0d carried out, %0d output checks", $realtime,
              issued, taken, executed, checks);
@@ -441,6 +765,10 @@ module juram_seq_tb;
       fail($sformatf("%0d requests issued but %0d taken", issued, taken));
     if (op_id.size() != 0)
       fail($sformatf("%0d requests taken but never carried out", op_id.size()));
+    $display("%t  %0d resets, q low until the next read after %0d of them", $realtime, resets,
+             first_reads);
+    if (first_reads != resets)
+      fail("a reset was not followed by a read with q low");
     $display("failures = %0d", failures);
     $display("reset_unknown_bits = %0d", $countones(unknown_seen));
     $finish;

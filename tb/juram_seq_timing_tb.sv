@@ -14,7 +14,8 @@ module juram_seq_timing_tb;
   logic        wr = 1'b0;
   logic [3:0]  addr = '0;
   logic [15:0] din = '0;
-  logic        ready, pc_b, wl_en, we, se;
+  logic        sleep = 1'b0;
+  logic        ready, slp, pc_b, wl_en, we, se;
   logic [3:0]  a;
   logic [15:0] d;
 

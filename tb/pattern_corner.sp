@@ -4,6 +4,9 @@
 .include tb/juram_cosim.inc
 .model juram_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pattern_corner.vvp"] delay={logic_delay}
 
+* reset pulse after power-up
+vreset reset_source 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 3n 0 3.05n {vdd})
+
 * KLU ran the 2,300 devices about a tenth faster than the default solver
 .options klu
 
@@ -22,7 +25,7 @@ end
 * At 400 ps the ff run printed co-simulation time reversals and the fs run stopped with a
 * timestep too small; at 100 ps the ff run stopped at 0.97 ns. 200 ps passes at all five
 * corners and in the eight ss samples.
-tran 100p 245n 0 200p
+tran 100p 255n 0 200p
 
 * count the good bits, only once the run is done
 let last = length(time) - 1

@@ -4,6 +4,9 @@
 .include tb/juram_cosim.inc
 .model juram_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pattern_full.vvp"] delay={logic_delay}
 
+* reset pulse after power-up
+vreset reset_source 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 3n 0 3.05n {vdd})
+
 * KLU ran the 2,300 devices about a tenth faster than the default solver
 .options klu
 
@@ -19,7 +22,7 @@ foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xmacro.bl{$column}) v(xmacro.blb{$column})
 end
 * let steps grow to 400 ps between operations, since the print step alone would cap them at 100 ps
-tran 100p 985n 0 400p
+tran 100p 995n 0 400p
 
 * count the good bits, only once the run is done
 let last = length(time) - 1

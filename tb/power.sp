@@ -4,6 +4,9 @@
 .include tb/juram_cosim.inc
 .model juram_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pattern_power.vvp"] delay={logic_delay}
 
+* reset pulse after power-up
+vreset reset_source 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 3n 0 3.05n {vdd})
+
 * KLU ran the 2,300 devices about a tenth faster than the default solver
 .options klu
 
@@ -11,7 +14,7 @@
 set num_threads=1
 save v(vdd) v(done) v(mark) i(vmacro) v(good0) v(good1) v(good2) v(good3) v(good4) v(good5) v(good6) v(good7) v(good8) v(good9)
 * let steps grow to 400 ps between operations, since the print step alone would cap them at 100 ps
-tran 100p 195n 0 400p
+tran 100p 205n 0 400p
 
 * the alternating reads must read back right
 let last = length(time) - 1

@@ -28,7 +28,11 @@ xn3 a3    s3 0   0   sg13_lv_nmos w=0.3u l=0.13u
 xpe wl_en se vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xne wl_en se 0   0   sg13_lv_nmos w=0.3u l=0.13u
 
-xdecoder a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 juram_rowdec
+* run the decoder awake
+* The header is on while awake, so the gated rail vddp is taken straight from the supply. hold
+* is low, which leaves the word-line clamps off with their drains still loading the lines.
+xdecoder a0 a1 a2 a3 wl_en 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vdd 0 0 juram_rowdec
 
 * load the word lines
 * Each line carries 32 access gates of 0.2/0.13 um at about 0.25 fF, taken as gate charge over

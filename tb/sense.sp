@@ -8,6 +8,16 @@ xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xn out in vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends
 
+* isolation gate, the control buffer's NAND of se's first stage and hold_b
+* In the macro iso rises 22 ps after se at ss. Here the NAND is sized against the bench's se
+* inverter: iso rises 24 ps after se at ss, as in the macro.
+.subckt sense_isolation se_b hold_b iso vdd vss
+xp1 iso se_b   vdd  vdd sg13_lv_pmos w=4u l=0.13u
+xp2 iso hold_b vdd  vdd sg13_lv_pmos w=1u l=0.13u
+xn1 iso se_b   niso vss sg13_lv_nmos w=2u l=0.13u
+xn2 niso hold_b vss vss sg13_lv_nmos w=2u l=0.13u
+.ends
+
 vdd vdd 0 {vdd}
 
 * offset stage, loaded only for the offset runs
@@ -28,7 +38,13 @@ vse_b_offset se_b_offset 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
 xse_offset se_b_offset se_offset vdd 0 sense_inverter wp=2u wn=1u
 cse_offset se_offset 0 20f
 
-xsa_offset bl_offset blb_offset se_offset q_offset vdd 0 juram_sa
+* iso from the same first stage, the other amplifiers' isolation gates as load
+* The awake header holds the gated rail at the supply and hold low, so vddp is tied to vdd.
+xiso_offset se_b_offset vdd iso_offset vdd 0 sense_isolation
+xiso_load_offset vdd iso_offset vdd vdd sg13_lv_pmos w=9u l=0.5u   ;* 15 amplifiers, two 0.3/0.5 um gates each
+ciso_offset iso_offset 0 8f
+
+xsa_offset bl_offset blb_offset se_offset iso_offset 0 q_offset vdd vdd 0 0 juram_sa
 xload_offset q_offset load_offset vdd 0 sense_inverter
 cq_offset q_offset 0 5f
 
@@ -58,6 +74,7 @@ vd_in d_in 0 pwl(0 {vdd} 11n {vdd} 11.1n 0 31n 0 31.1n {vdd})
 xpc_driver pc_in pc_b vdd 0 sense_inverter wp=2u wn=1u
 xwl_driver wl_in wl vdd 0 sense_inverter wp=1u wn=0.5u
 xse_driver se_in se vdd 0 sense_inverter wp=2u wn=1u
+xiso_driver se_in vdd iso vdd 0 sense_isolation
 xwe_driver we_in we vdd 0 sense_inverter wp=1u wn=0.5u
 xd_driver d_in d vdd 0 sense_inverter
 
@@ -66,6 +83,8 @@ cpc_b pc_b 0 40f
 cwl wl 0 20f
 cse se 0 20f
 cwe we 0 20f
+xiso_load vdd iso vdd vdd sg13_lv_pmos w=9u l=0.5u   ;* 15 amplifiers, two 0.3/0.5 um gates each
+ciso iso 0 8f
 
 * column, cell 0 read
 xcell0 bl blb wl cq0 cqb0 vdd 0 vdd 0 juram_bitcell
@@ -90,8 +109,8 @@ cbl bl 0 28f
 cblb blb 0 28f
 
 xprecharge bl blb pc_b vdd juram_precharge
-xwdrv bl blb d we vdd 0 juram_wdrv
-xsa bl blb se q vdd 0 juram_sa
+xwdrv bl blb d we vdd vdd 0 juram_wdrv
+xsa bl blb se iso 0 q vdd vdd 0 0 juram_sa
 xload q load vdd 0 sense_inverter
 cq q 0 5f
 

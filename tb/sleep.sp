@@ -1,7 +1,8 @@
 * JURAM sleep current
 
 * The radio stops the clock and leaves the macro pins at their idle levels: precharge
-* on, wl_en, we and se low, and the address and data at 0, as after reset.
+* on, wl_en, we and se low, and the address and data at 0, as after reset. slp stays low,
+* so the periphery header is on and the array's source switch closed.
 .include spice/juram_macro.sp
 .include tb/juram_bench_inverter.inc
 
@@ -14,32 +15,42 @@ vhigh idle_high 0 {vdd}
 xdrive_low idle_high pin_low bench_vdd 0 juram_bench_inverter
 
 * whole macro on one supply
-xmacro vdd 0 pin_low pin_low pin_low pin_low pin_low pin_low pin_low pin_low
+xmacro vdd 0 pin_low pin_low pin_low pin_low pin_low pin_low pin_low pin_low pin_low
 + pin_low pin_low pin_low pin_low pin_low pin_low pin_low pin_low
 + pin_low pin_low pin_low pin_low pin_low pin_low pin_low pin_low
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 juram_macro
 
 * the same blocks, wired as in juram_macro, each on a supply of its own
 * Bitline leakage into the cells, write drivers and sense amplifiers flows through the
-* precharge devices, so it is counted under precharge here.
+* precharge devices, so it is counted under precharge here. The gated blocks draw from the
+* header's rail through a tap each, and each block's figure adds its tap to its own supply,
+* so the header's figure is only what the header itself draws. Every clamp sinks into 0 V.
 vbuffers  vdd_buffers  0 {vdd}
 vdecoder  vdd_decoder  0 {vdd}
 varray    vdd_array    0 {vdd}
 vprecharge vdd_precharge 0 {vdd}
 vdrivers  vdd_drivers  0 {vdd}
 vsense    vdd_sense    0 {vdd}
+vheader   vdd_header   0 {vdd}
+vtap_buffers vddp vddp_buffers 0
+vtap_decoder vddp vddp_decoder 0
+vtap_drivers vddp vddp_drivers 0
+vtap_sense   vddp vddp_sense   0
 
 xbuffers pin_low pin_low pin_low pin_low pin_low pin_low pin_low pin_low
 + pin_low pin_low pin_low pin_low pin_low pin_low pin_low pin_low
 + pin_low pin_low pin_low pin_low pin_low pin_low pin_low pin_low
-+ pc_b wl_en we se a0 a1 a2 a3
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd_buffers 0 juram_ctrlbuf
-xdecoder a0 a1 a2 a3 wl_en
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_decoder 0 juram_rowdec
++ pin_low hold hold_b
++ pc_b wl_en we se iso a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 slp slp_b vdd_buffers vddp_buffers 0 0 juram_ctrlbuf
+xheader vdd_header 0 vddp slp slp_b hold hold_b juram_pgate
+xrailbias vssa 0 slp_b juram_railbias
+xdecoder a0 a1 a2 a3 wl_en hold
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_decoder vddp_decoder 0 0 juram_rowdec
 xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vdd_array 0 vdd_array 0 juram_array
++ vdd_array vssa vdd_array 0 juram_array
 xpre0  bl0  blb0  pc_b vdd_precharge juram_precharge
 xpre1  bl1  blb1  pc_b vdd_precharge juram_precharge
 xpre2  bl2  blb2  pc_b vdd_precharge juram_precharge
@@ -56,38 +67,38 @@ xpre12 bl12 blb12 pc_b vdd_precharge juram_precharge
 xpre13 bl13 blb13 pc_b vdd_precharge juram_precharge
 xpre14 bl14 blb14 pc_b vdd_precharge juram_precharge
 xpre15 bl15 blb15 pc_b vdd_precharge juram_precharge
-xwdrv0  bl0  blb0  d0  we vdd_drivers 0 juram_wdrv
-xwdrv1  bl1  blb1  d1  we vdd_drivers 0 juram_wdrv
-xwdrv2  bl2  blb2  d2  we vdd_drivers 0 juram_wdrv
-xwdrv3  bl3  blb3  d3  we vdd_drivers 0 juram_wdrv
-xwdrv4  bl4  blb4  d4  we vdd_drivers 0 juram_wdrv
-xwdrv5  bl5  blb5  d5  we vdd_drivers 0 juram_wdrv
-xwdrv6  bl6  blb6  d6  we vdd_drivers 0 juram_wdrv
-xwdrv7  bl7  blb7  d7  we vdd_drivers 0 juram_wdrv
-xwdrv8  bl8  blb8  d8  we vdd_drivers 0 juram_wdrv
-xwdrv9  bl9  blb9  d9  we vdd_drivers 0 juram_wdrv
-xwdrv10 bl10 blb10 d10 we vdd_drivers 0 juram_wdrv
-xwdrv11 bl11 blb11 d11 we vdd_drivers 0 juram_wdrv
-xwdrv12 bl12 blb12 d12 we vdd_drivers 0 juram_wdrv
-xwdrv13 bl13 blb13 d13 we vdd_drivers 0 juram_wdrv
-xwdrv14 bl14 blb14 d14 we vdd_drivers 0 juram_wdrv
-xwdrv15 bl15 blb15 d15 we vdd_drivers 0 juram_wdrv
-xsa0  bl0  blb0  se sq0  vdd_sense 0 juram_sa
-xsa1  bl1  blb1  se sq1  vdd_sense 0 juram_sa
-xsa2  bl2  blb2  se sq2  vdd_sense 0 juram_sa
-xsa3  bl3  blb3  se sq3  vdd_sense 0 juram_sa
-xsa4  bl4  blb4  se sq4  vdd_sense 0 juram_sa
-xsa5  bl5  blb5  se sq5  vdd_sense 0 juram_sa
-xsa6  bl6  blb6  se sq6  vdd_sense 0 juram_sa
-xsa7  bl7  blb7  se sq7  vdd_sense 0 juram_sa
-xsa8  bl8  blb8  se sq8  vdd_sense 0 juram_sa
-xsa9  bl9  blb9  se sq9  vdd_sense 0 juram_sa
-xsa10 bl10 blb10 se sq10 vdd_sense 0 juram_sa
-xsa11 bl11 blb11 se sq11 vdd_sense 0 juram_sa
-xsa12 bl12 blb12 se sq12 vdd_sense 0 juram_sa
-xsa13 bl13 blb13 se sq13 vdd_sense 0 juram_sa
-xsa14 bl14 blb14 se sq14 vdd_sense 0 juram_sa
-xsa15 bl15 blb15 se sq15 vdd_sense 0 juram_sa
+xwdrv0  bl0  blb0  d0  we vdd_drivers vddp_drivers 0 juram_wdrv
+xwdrv1  bl1  blb1  d1  we vdd_drivers vddp_drivers 0 juram_wdrv
+xwdrv2  bl2  blb2  d2  we vdd_drivers vddp_drivers 0 juram_wdrv
+xwdrv3  bl3  blb3  d3  we vdd_drivers vddp_drivers 0 juram_wdrv
+xwdrv4  bl4  blb4  d4  we vdd_drivers vddp_drivers 0 juram_wdrv
+xwdrv5  bl5  blb5  d5  we vdd_drivers vddp_drivers 0 juram_wdrv
+xwdrv6  bl6  blb6  d6  we vdd_drivers vddp_drivers 0 juram_wdrv
+xwdrv7  bl7  blb7  d7  we vdd_drivers vddp_drivers 0 juram_wdrv
+xwdrv8  bl8  blb8  d8  we vdd_drivers vddp_drivers 0 juram_wdrv
+xwdrv9  bl9  blb9  d9  we vdd_drivers vddp_drivers 0 juram_wdrv
+xwdrv10 bl10 blb10 d10 we vdd_drivers vddp_drivers 0 juram_wdrv
+xwdrv11 bl11 blb11 d11 we vdd_drivers vddp_drivers 0 juram_wdrv
+xwdrv12 bl12 blb12 d12 we vdd_drivers vddp_drivers 0 juram_wdrv
+xwdrv13 bl13 blb13 d13 we vdd_drivers vddp_drivers 0 juram_wdrv
+xwdrv14 bl14 blb14 d14 we vdd_drivers vddp_drivers 0 juram_wdrv
+xwdrv15 bl15 blb15 d15 we vdd_drivers vddp_drivers 0 juram_wdrv
+xsa0  bl0  blb0  se iso hold sq0  vdd_sense vddp_sense 0 0 juram_sa
+xsa1  bl1  blb1  se iso hold sq1  vdd_sense vddp_sense 0 0 juram_sa
+xsa2  bl2  blb2  se iso hold sq2  vdd_sense vddp_sense 0 0 juram_sa
+xsa3  bl3  blb3  se iso hold sq3  vdd_sense vddp_sense 0 0 juram_sa
+xsa4  bl4  blb4  se iso hold sq4  vdd_sense vddp_sense 0 0 juram_sa
+xsa5  bl5  blb5  se iso hold sq5  vdd_sense vddp_sense 0 0 juram_sa
+xsa6  bl6  blb6  se iso hold sq6  vdd_sense vddp_sense 0 0 juram_sa
+xsa7  bl7  blb7  se iso hold sq7  vdd_sense vddp_sense 0 0 juram_sa
+xsa8  bl8  blb8  se iso hold sq8  vdd_sense vddp_sense 0 0 juram_sa
+xsa9  bl9  blb9  se iso hold sq9  vdd_sense vddp_sense 0 0 juram_sa
+xsa10 bl10 blb10 se iso hold sq10 vdd_sense vddp_sense 0 0 juram_sa
+xsa11 bl11 blb11 se iso hold sq11 vdd_sense vddp_sense 0 0 juram_sa
+xsa12 bl12 blb12 se iso hold sq12 vdd_sense vddp_sense 0 0 juram_sa
+xsa13 bl13 blb13 se iso hold sq13 vdd_sense vddp_sense 0 0 juram_sa
+xsa14 bl14 blb14 se iso hold sq14 vdd_sense vddp_sense 0 0 juram_sa
+xsa15 bl15 blb15 se iso hold sq15 vdd_sense vddp_sense 0 0 juram_sa
 
 * load every q with an inverter and 5 fF
 xload_q0 q0 load_q0 bench_vdd 0 juram_bench_inverter
@@ -174,7 +185,8 @@ cload_sq15 sq15 0 5f
 
 .control
 set num_threads=1
-save i(vmacro) i(vbuffers) i(vdecoder) i(varray) i(vprecharge) i(vdrivers) i(vsense)
+save i(vmacro) i(vbuffers) i(vdecoder) i(varray) i(vprecharge) i(vdrivers) i(vsense) i(vheader)
+save i(vtap_buffers) i(vtap_decoder) i(vtap_drivers) i(vtap_sense)
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save q{$bit} sq{$bit}
 end
@@ -232,14 +244,21 @@ meas tran array avg i(varray) from=100n to=150n
 meas tran precharge avg i(vprecharge) from=100n to=150n
 meas tran drivers avg i(vdrivers) from=100n to=150n
 meas tran sense avg i(vsense) from=100n to=150n
+meas tran header avg i(vheader) from=100n to=150n
+meas tran tap_buffers avg i(vtap_buffers) from=100n to=150n
+meas tran tap_decoder avg i(vtap_decoder) from=100n to=150n
+meas tran tap_drivers avg i(vtap_drivers) from=100n to=150n
+meas tran tap_sense avg i(vtap_sense) from=100n to=150n
+let gated_na = 1e9 * (tap_buffers + tap_decoder + tap_drivers + tap_sense)
 let macro_na = -1e9 * macro
-let buffers_na = -1e9 * buffers
-let decoder_na = -1e9 * decoder
+let buffers_na = 1e9 * (tap_buffers - buffers)
+let decoder_na = 1e9 * (tap_decoder - decoder)
 let array_na = -1e9 * array
 let precharge_na = -1e9 * precharge
-let drivers_na = -1e9 * drivers
-let sense_na = -1e9 * sense
-let blocks_na = buffers_na + decoder_na + array_na + precharge_na + drivers_na + sense_na
+let drivers_na = 1e9 * (tap_drivers - drivers)
+let sense_na = 1e9 * (tap_sense - sense)
+let header_na = -1e9 * header - gated_na
+let blocks_na = buffers_na + decoder_na + array_na + precharge_na + drivers_na + sense_na + header_na
 let per_bit_pa = 1000 * macro_na / 256
 echo "blocks_na = $&blocks_na"
 * the split must add up to the macro, or a block is wired apart from juram_macro
@@ -255,4 +274,6 @@ echo "sense_na = $&sense_na"
 echo "drivers_na = $&drivers_na"
 echo "precharge_na = $&precharge_na"
 echo "buffers_na = $&buffers_na"
+echo "header_na = $&header_na"
+echo "gated_na = $&gated_na"
 .endc

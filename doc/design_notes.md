@@ -137,3 +137,31 @@ After the CI run of 640caab the 200 ps steps of `pattern_corner` were taken to h
 ## The attempt-3 search stood still
 
 The first searches of `model/optimise.py` returned attempt 2's cell at once, with or without the baseline match, and the solver reported success. The leakage function rounded every size to 0.1 nm before the model saw it, so the solver's own small steps changed nothing and it found a zero gradient. The leakage is now evaluated at the unrounded sizes, and only the candidate that is simulated is rounded, to the 0.01 um drawing grid. The searches recorded in `doc/attempts/leakage_3.md` are the runs after this fix.
+
+## A long NMOS in the hold latch leaked 19 nA
+
+The first `juram_pgate` made its vddp sense inverter trip late with a 0.15/0.5 um NMOS. In retention its gate sits near 0 V, and at ff, 1.32 V and 85 C that one device drew 18.6 nA, three quarters of the header's share and more than all the gated blocks together (`retention`, split copy, device currents read with `@...[ids]`). A long NMOS leaks more in this kit, as the cell sizing found. The inverter now stacks two 0.15/0.13 um NMOS, which trip late as well and leak far less: the header's share fell from 25.0 to 5.1 nA.
+
+## The sense isolation leaked from the precharged bitlines
+
+In retention the bitlines stay at the supply and the sense nodes sit near 0 V, so each isolation PMOS has the whole supply across it while its gate is held high. At 0.3/0.13 um the 32 of them would have drawn about 40 nA at ff, 1.32 V and 85 C, and at 0.2/0.2 um they drew 12.6 nA (a column held alone in its retention state, 0.79 nA a column). They are now 0.3/0.5 um, which the plan's switch table rates at 0.32 nA per um: 3 nA for all 32. Their on resistance at ss is about that of the 0.2/0.2 um device, and `sense` at ss reads an offset sigma of 5.52 mV and a smallest split of 1018.9 mV with them.
+
+## Clamps on thin oxide drew gate current
+
+The first word-line, output and precharge clamps were 0.3/0.13 um `sg13_lv` NMOS. Held on through retention with the supply on their gates, each drew about 0.1 nA of gate current (a column's output clamp alone, ff, 1.32 V, 85 C), 3.3 nA for the 33 clamps, fed from the hold latch. They are now `sg13_hv` NMOS, whose thick oxide carries no gate current; the architecture allows thick oxide for clamps.
+
+## The retention operating point would not converge
+
+The `retention` bench takes the retention state from an operating point, because the source line `vssa` settles on leakage alone over microseconds at ff and over milliseconds at ss and -40 C. A transient from the awake state to 20 ms was stopped after 18 CPU-minutes at ss. The operating point failed in three ways, each fixed in turn:
+- Without node sets on the hold latch and the rails, Newton wandered off at ff, and the gmin stepping that followed lost the cells' states (every cell flipped, or left between its states).
+- The gated rail floated at tens of millivolts, and every gated node with it. A discharge device (`sg13_hv_nmos` 1/0.45 um on slp) now holds vddp at 0 V through retention, so the rail is definite, no gated node can drift up, and every wake-up starts from the same charge.
+- At -40 C the off periphery and the cells' low nodes carry femtoamps: the kit's models add no conductance of their own across an off device, and Newton did not converge at -40 C and 1.32 V at any corner. The deck now takes two steps of a temperature sweep, from a warm start to the corner's temperature. A start where gmin stepping had to take over came out with flipped cells (fs, 1.32 V, from 86 C and from 50 C), so the deck tries 86, 50 and 0 C in turn and keeps the first that holds every cell; fs at -40 C and 1.32 V holds from 0 C.
+A shunt resistor on every node (`rshunt`) made the operating point converge at 1e12 ohm but drained the cells' low nodes and moved vssa from 484 to 221 mV at ss, so it was not used.
+
+## d_cosim starts every output at 0
+
+In the first `wake` run the operating point found the macro awake (vssa 3.5 mV, vddp 1.2 V) although the sequencer's reset holds slp high: `d_cosim` sets every output to 0 when it starts, before the co-simulated reset has run, so the operating point saw slp low. The pattern now sends slp inverted and the harness passes that bit without inverting it, so the operating point of every co-simulated bench finds the macro asleep, as the sequencer powers up.
+
+## A control-section if did not substitute a loop variable
+
+`if v(q{$bit}) gt ...` in the `retention` deck read the vector `q{0}`, with the braces kept. The value is now taken with `let` first and compared after, as the `sleep` deck already did.
