@@ -8,7 +8,7 @@ JOBS ?= 3
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && echo 4 || echo $$n)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all array layout rules cosim flow sim test pytest signoff pending crossings sweeps leakage-sweep failure-sweep retention-sweep plots timing-diagram clean
+.PHONY: all array layout rules cosim flow sim test pytest signoff pending crossings sweeps leakage-sweep failure-sweep retention-sweep plots timing-diagram retention-diagram clean
 
 all: array cosim layout
 
@@ -85,8 +85,14 @@ pending:
 	@cat signoff/pending
 
 # datasheet curves, from the last runs under build/signoff
-plots: timing-diagram
+plots: timing-diagram retention-diagram
 	$(PYTHON) scripts/plot_cell_leakage.py build/signoff/juram.sim.cell_leakage/spec/cell_leakage/ff/run.log doc/cell_leakage.png
+
+# retention entry and wake-up, from the wake_cycle bench at tt
+retention-diagram: all
+	$(SIGNOFF) sim signoff/juram.toml wake_cycle --corner tt --samples 0
+	$(PYTHON) scripts/plot_retention.py build/signoff/juram.sim.wake_cycle/spec/wake_cycle/tt/retention_cycle.txt \
+	  doc/retention_timing.png --stamp $$(date +%F)
 
 # one write and one read through the sequencer in Icarus, with the measured read access
 timing-diagram:

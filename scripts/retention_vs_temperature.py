@@ -34,7 +34,7 @@ def parse_runs(text):
             continue
         corner, where, rest = match.groups()
         point = dict(item.split("=", 1) for item in where.split())
-        if point.get("split") != "0":
+        if float(point.get("split", "nan")) != 0:
             continue
         if "=" not in rest:
             raise SweepError(f"retention {corner} {where} gave no figures: {rest}")

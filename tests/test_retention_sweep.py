@@ -6,7 +6,7 @@ from scripts.retention_vs_temperature import SweepError, parse_runs
 
 GOOD = """running
 retention ss split=0 temp=-40 vdd=1.08: current_per_bit_pa=0.4751, macro_na=0.12163, cell_voltage_mv=596.45
-retention ss split=0 temp=85 vdd=1.32: current_per_bit_pa=22.091, macro_na=5.6552, cell_voltage_mv=889.5
+retention ss split=0.0 temp=85.0 vdd=1.32: current_per_bit_pa=22.091, macro_na=5.6552, cell_voltage_mv=889.5
 retention ss split=1: current_per_bit_pa=0.47509, macro_na=0.12162, cell_voltage_mv=596.45, array_na=0.035
 row retention_current, met on the schematic: 22.0907 pA (at most 400) at ss split=1 temp=85 vdd=1.32
 """

@@ -1,16 +1,17 @@
 # JURAM
 
-JURAM is a 16-word by 16-bit SRAM macro on IHP SG13G2 that holds a low-power radio's packet buffer through sleep. Its first figure is standby leakage per bit, and its technique is gate length used as a sizing variable in the 6T cell. The whole macro is hand-written SPICE on `sg13_lv` devices at 1.2 V, and a SystemVerilog sequencer runs it through ngspice's `d_cosim` with Icarus Verilog. The datasheet is in `doc/datasheet.md`.
+JURAM is a 16-word by 16-bit SRAM macro on IHP SG13G2 that holds a low-power radio's packet buffer through sleep. Its first figure is standby leakage per bit, and its technique is gate length used as a sizing variable in the 6T cell. A retention mode holds the data through sleep at a fraction of the full-supply standby current: the periphery's supply is switched off, every word line and output is clamped low, and the cells' source line rises on a diode. The whole macro is hand-written SPICE on `sg13_lv` devices at 1.2 V, with thick-oxide `sg13_hv` devices only as the retention mode's switches, clamps and diode, and a SystemVerilog sequencer runs it through ngspice's `d_cosim` with Icarus Verilog. The datasheet is in `doc/datasheet.md`.
 
 ```
- CLK4X (400 MHz) -> juram_seq (SystemVerilog, d_cosim) -> ready, pc_b wl_en we se a[3:0] d[15:0]
-                                                                |
- juram_macro (one supply) -> juram_ctrlbuf (sg13_lv inverter buffers)
-   a[3:0], wl_en -> juram_rowdec -- wl[15:0] -> juram_array (16 x 16 juram_bitcell)
-                                                    | bl[15:0], blb[15:0]
-   pc_b -> juram_precharge (x16) -------------------+
-   we, d[i] -> juram_wdrv (x16) --------------------+
-   se -> juram_sa (x16, with output latch) ---------+-> q[15:0]
+ CLK4X (400 MHz), sleep -> juram_seq (SystemVerilog, d_cosim) -> ready, slp pc_b wl_en we se a[3:0] d[15:0]
+                                                                      |
+ juram_macro (supplies vdd, vss) -> juram_ctrlbuf (sg13_lv buffers; slp buffers and iso gate on vdd)
+   slp -> juram_pgate (header: vdd -> vddp, hold latch)   juram_railbias (vssa: switch and diode)
+   a[3:0], wl_en -> juram_rowdec (on vddp, word-line clamps) -- wl[15:0] -> juram_array (sources on vssa)
+                                                                  | bl[15:0], blb[15:0]
+   pc_b -> juram_precharge (x16, on vdd, held on in retention) ---+
+   we, d[i] -> juram_wdrv (x16, on vddp) -------------------------+
+   se, iso -> juram_sa (x16, on vddp, output clamps) -------------+-> q[15:0]
 ```
 
 ## Results
@@ -54,10 +55,12 @@ The drawn cell is 3.21 by 1.52 um (4.88 um2). The array of 16 by 16 cells with i
 | `make layout` | draws the array from the cell's sizes in `spice/juram_bitcell.sp` into `build/layout/juram_array.gds` |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn array with `layout/rules.py`, and fails on any violation |
 | `make flow` | takes `juram_seq` through the stock OpenROAD flow into `build/flow/`, times it at each corner, and writes the clock-to-output delays to `tb/seq_delays.inc` |
-| `make sweeps` | runs the model's sweeps, too long for CI: leakage against temperature (`make leakage-sweep`) and margins and failure rate against supply (`make failure-sweep`), writing their tables and plots into `doc/` |
+| `make sweeps` | runs the sweeps that are too long for CI: leakage against temperature from the model (`make leakage-sweep`), margins and failure rate against supply (`make failure-sweep`) and the retention current against temperature (`make retention-sweep`), writing their tables and plots into `doc/` |
 | `make timing-diagram` | draws `doc/timing.png` from `juram_seq` in Icarus |
+| `make retention-diagram` | runs `wake_cycle` at tt and draws `doc/retention_timing.png`, the retention entry and wake-up |
+| `make retention-sweep` | runs the `retention` bench at every corner, both supply ends and six temperatures, outside CI, and writes `doc/retention_vs_temperature.md` and its plot |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI (`access` and `pattern_corner` alone took 104 CPU-minutes on 2026-12-24, before `pattern_corner` went to 200 ps steps; the other benches were not timed) |
-| `make test` | the test command: pytest, `make rules`, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make test` | the test command: pytest, `make rules`, then `signoff run` on every configuration in `signoff/` (at most four simulations at once, `SIGNOFF_JOBS`), then the pending list |
 
 `.ci/run` installs what the test needs (a Python virtual environment with the packages of `requirements.txt`, and any missing system tool) and calls `make test`.
 

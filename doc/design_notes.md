@@ -165,3 +165,15 @@ In the first `wake` run the operating point found the macro awake (vssa 3.5 mV, 
 ## A control-section if did not substitute a loop variable
 
 `if v(q{$bit}) gt ...` in the `retention` deck read the vector `q{0}`, with the braces kept. The value is now taken with `let` first and compared after, as the `sleep` deck already did.
+
+## The first wake-up was too slow for the first read
+
+With a 10/0.4 um trickle header and 2 pF on the gated rail, vddp reached only 0.5 V 10 ns after slp fell at tt, and hold fell near 25 ns, but the sequencer raises ready 10 ns after slp falls. The first read after the wake-up then found both sense nodes still low, set and reset the output latch together, and read all ones (`wake`, tt: 264 of 272 bits). The header now starts the trickle from a three-stage chain on slp_b, which trips about where slp falls but drives the trickle's gate itself, widens the trickle to 90/0.4 um (about 2.2 mA at ff and 0.7 mA at ss, in saturation) and cuts the rail's capacitor to 0.73 pF: a read's current outlasts the rail's time constant, so the header carries each peak anyway, and the droop in a read rose only from 56 to 64 mV at tt. The main header's gate is a copy of hold on its own NAND, so the 0.27 pF of thick gate no longer slows hold. vddp now reaches 90% 3.2 to 6.6 ns after slp falls, and hold falls 3.3 to 6.2 ns after it, before ready at every corner. The cost is 4.8 nA more of the header's share in retention at ff.
+
+## Every cell started between its states at ss
+
+Since the co-simulated benches now start asleep, their operating point at ss and -40 C fell back to gmin stepping, which left all 256 cells with both nodes at 0.888 V. When the source switch closed at the wake-up, the cells resolved together and `wake`, `access` and `pattern_corner` stopped with a timestep too small (16.9, 16.85 and 15.3 ns). The co-simulation harness now starts each cell's high node at the supply (`tb/held_state.inc`, typed out by `scripts/make_array.py`), where its pull-up holds it in retention anyway, and leaves the low node, the source line and the gated rail free. All three run through at ss: 272 bits, 5.496 ns and 96 bits.
+
+## The isolation gate lagged se by up to 270 ps
+
+The first isolation NAND (1 um PMOS, 0.6 um NMOS) drove 32 isolation gates about as heavy as the 16 footers on se, with a quarter of se's last stage. iso rose 133 to 269 ps after se (a copy of the control buffer with 16 sense amplifiers), so the bitlines kept feeding each latch after it fired. The NAND is now 3 um PMOS and two 2.5 um NMOS, and se's first stage 1.5/0.75 um to drive both last stages; iso rises 22 ps after se at ss and 7 ps at ff. The `sense` bench builds the same gate against its own se inverter (iso 24 ps behind se at ss) and reads an offset sigma of 6.04 mV and a smallest split of 1025.9 mV over 200 samples at ss.
