@@ -177,3 +177,7 @@ Since the co-simulated benches now start asleep, their operating point at ss and
 ## The isolation gate lagged se by up to 270 ps
 
 The first isolation NAND (1 um PMOS, 0.6 um NMOS) drove 32 isolation gates about as heavy as the 16 footers on se, with a quarter of se's last stage. iso rose 133 to 269 ps after se (a copy of the control buffer with 16 sense amplifiers), so the bitlines kept feeding each latch after it fired. The NAND is now 3 um PMOS and two 2.5 um NMOS, and se's first stage 1.5/0.75 um to drive both last stages; iso rises 22 ps after se at ss and 7 ps at ff. The `sense` bench builds the same gate against its own se inverter (iso 24 ps behind se at ss) and reads an offset sigma of 6.04 mV and a smallest split of 1025.9 mV over 200 samples at ss.
+
+## CI ran over its 180 CPU-minutes with the retention benches
+
+The CI run of a clean clone of 0711569 passed, but took 202.6 CPU-minutes of user time (55.9 minutes of wall time, four runs at a time on 8 cores). The retention benches added 39 run-minutes (`wake` 21.4, `retention_hold` 8.6, `retention` 7.1, `wake_cycle` 2.2), and the pattern benches still took 97. The earlier search for the pattern benches' time had tried the step limit, `trtol`, `itl4`, `abstol` and `vntol`, but never `reltol`. At tt, run alone with `rusage all`, `pattern_corner` took 346.5 s with the default 1e-3, 229.9 s with 2e-3 and 190.6 s with 5e-3 (3522, 2929 and 2259 accepted time points), and read 96 of 96 each time, with the smallest split at 1169.86, 1169.95 and 1170.23 mV. With 2e-3 the ff, fs and ss runs and two ss mismatch samples read 96 of 96, with splits within 1.0 mV of the CI run and bitline residuals within 0.1 mV. `pattern_corner` and `pattern_full` now run at 2e-3. `wake` keeps the default, because its rush figure is a peak: with 2e-3 the ff read peak fell from 2.75 to 2.59 mA and the rush ratio rose from 0.79 to 0.85.
