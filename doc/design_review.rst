@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases through it and reported only faults that they could show. A second reading
 of the plan and the specification added the cases P1 to P3. A review of the first cut
 added R14 to R19, and a further reading of the plan, the built design and the sign-off
-command's help added R20 to R27. Each row below gives the failing case, its severity, the
+command's help added R20 to R27. A review of the plan for the retention mode and the taller bank added R28 to
+R36, of which R34 and R35 belong to the taller bank and wait for it. Each row below gives the failing case, its severity, the
 fix, the run that covers it and that run's result. A result names the bench, the corner
 and the figure. Rows R1 to R13 and P1 to P3 were run on the schematic with estimated wire
 loads; later rows say where the drawn array's extraction was used.
@@ -199,4 +200,58 @@ loads; later rows say where the drawn array's extraction was used.
      - CI may run on 2 cores with a 120-minute limit, and took 287 CPU-minutes.
      - Hold ``.ci/run`` under 180 CPU-minutes of user time, keeping every locked run; look for the pattern benches' time in solver settings.
      - CI log, user time
-     - The sequencer clock is digital, since it reaches no transistor, which halved the co-simulated benches. Their step limit does not set their time: at tt ``pattern_corner`` took 509.8 CPU-s with 200 ps steps and 508.7 CPU-s with 400 ps, and ``trtol``, ``itl4``, ``abstol`` and ``vntol`` saved at most 2% (design notes). CI of a clean clone of 3dfb0e1, with the model and the flow added: 39 min 22 s of wall time and 208 CPU-minutes of user time on 8 cores, exit 0, of which the co-simulated benches take 130 and ``model`` 6.5. Both aims (180 CPU-minutes, 30 minutes) are missed. Per-bench times are in the datasheet.
+     - The sequencer clock is digital, since it reaches no transistor, which halved the co-simulated benches. Their step limit does not set their time: at tt ``pattern_corner`` took 509.8 CPU-s with 200 ps steps and 508.7 CPU-s with 400 ps, and ``trtol``, ``itl4``, ``abstol`` and ``vntol`` saved at most 2% (design notes). CI of a clean clone of 3dfb0e1, with the model and the flow added, took 208 CPU-minutes; with the retention benches, 0711569 took 202.6. ``reltol`` 2e-3 in the two pattern benches cut ``pattern_corner`` at tt from 346.5 to 229.9 CPU-s with splits within 1 mV (design notes). CI of a clean clone of d2a4ae0: 151.8 CPU-minutes of user time and 43.0 minutes of wall time on 8 cores, at most four simulations at once, exit 0, within the 180 CPU-minute limit; the 30-minute wall-time aim is missed. Per-bench times are in the datasheet.
+   * - R28
+     - serious
+     - With a footer on the periphery, the clamps would pull against pull-ups on the supply: each word-line driver's and output latch's PMOS leaks into its clamped drain, about 110 nA at ff before any cell, and the precharge has no ``vss`` to gate.
+     - A thick-oxide header feeds the periphery's rail ``vddp``, which a discharge device holds at 0 V through retention, so every clamped node has lost its pull-up; the gated blocks' n-wells stay on ``vdd``.
+     - ``retention`` at ff and tt, split by block with the clamps' current
+     - CI run of a clean clone of d2a4ae0: at ff, 1.32 V and 85 C the macro draws 89.8 nA (350.6 pA a bit), of which the array 58.5 nA, precharge 16.2 nA, header 9.6 nA, ungated control 3.3 nA and the gated n-wells 2.1 nA; ``vddp`` sits at 0.02 mV and the clamps return 6.3 nA of gate current from the precharge and access devices. At tt 2.04 nA (7.97 pA a bit). The stretch rows (150 pA at ff, 5 pA at tt) are missed and printed as such.
+   * - R29
+     - serious
+     - With the precharge gated, the write-driver stacks drain the floating bitlines, so each cell's access devices lose their reverse bias and the cell draws 0.3 to 0.6 nA a bit more.
+     - The precharge stays on ``vdd`` and a clamp holds its gate low through retention.
+     - ``retention`` (lowest bitline, precharge share); ``wake_cycle`` (bitlines through a sleep)
+     - CI run of d2a4ae0: the lowest bitline in retention is at the supply at ff and tt (1320 and 1200 mV); the precharge share is 16.2 nA at ff. ``wake_cycle`` at tt: the bitlines stay within 0.144 mV of the supply through its sleep.
+   * - R30
+     - serious
+     - Rails set by diodes follow the array's current, not the supply: moving both rails leaves the cells near 0.3 V at ss, 1.08 V and -40 C.
+     - Only ``vssa`` moves, on a thick-oxide diode sized for the hold margin at the cold, low-supply end; the cell voltage is held at every corner, both supply ends and both temperature ends.
+     - ``retention`` row ``retention_cell_voltage`` (20 points); ``retention_hold`` at 1.08 V, every corner, -40 and 85 C
+     - CI run of d2a4ae0: the least cell voltage over the 20 points is 573.8 mV (sf, 1.08 V, 85 C), against the 540 mV bound; ``retention_hold`` at that bound gives a mean - 4 sigma of 136.9 to 210.7 mV at the ten points, all above 100 mV.
+   * - R31
+     - serious
+     - An isolation PMOS on a gated ``se`` would tie a bitline at the supply to a sense node, and a gated PMOS with its n-well on ``vddp`` would lift the rail through its drain junction.
+     - Every gated PMOS has its n-well on ``vdd``; the isolation gate is a NAND on ``vdd`` of ``se``'s first stage and ``hold_b``, high through retention; the isolation devices are 0.3/0.5 um to cut their leakage from the bitlines.
+     - ``retention`` (``vddp``, gated blocks' share)
+     - CI run of d2a4ae0: the gated blocks' n-wells draw 2.1 nA from ``vdd`` at ff and return 1.4 nA into ``vddp``, which the discharge device holds at 0.02 mV. In ``wake_cycle`` ``q`` stays at 0 mV through sleep.
+   * - R32
+     - serious
+     - ``vssa`` settles on leakage over microseconds to milliseconds, so a co-simulated sleep of a few hundred nanoseconds never reaches retention and the wake rows pass without testing it.
+     - ``wake`` starts from the retention operating point (sequencer in reset, ``slp`` high, cells holding the checkerboard, rails free) and fails unless ``vssa`` and ``vddp`` start at their sleep levels; ``wake_cycle`` covers entry after writes.
+     - ``wake`` at every corner; ``wake_cycle`` at tt
+     - CI run of d2a4ae0: each ``wake`` run starts with every cell across its full rails and ``vssa`` at 427.6 to 505.1 mV, ``vddp`` below 0.03 mV, and reads 272 of 272 bits back at all five corners, 9.96 to 9.98 ns from ``slp`` to ``ready``, with a rush ratio of 0.58 to 0.79. ``wake_cycle``: 64 of 64 bits after writes, 17.5 ns of retention and the wake-up.
+   * - R33
+     - minor
+     - ``sleep`` taken at an edge where no request is accepted also matches an edge 2.5 ns into a read, so ``q`` would be clamped with ``se`` high.
+     - ``sleep`` is sampled only while ``ready`` is high, and a request at the same edge wins.
+     - ``sequencer`` (Icarus): ``sleep`` raised at every phase of a read and of a write; the planted fault ``sequencer_early_ready``
+     - ``sequencer``: 0 failures, 0 unknown bits, with ``sleep`` raised at 9 offsets around each of a read and a write. The planted early-ready fault gives 110 failures.
+   * - R34
+     - serious
+     - CI could not hold the taller bank as first planned.
+     - Six rows of the tall array in CI, each tall deck timed on a 50 ns slice first.
+     - CI log
+     - Not built yet: the taller bank is on the pending list.
+   * - R35
+     - minor
+     - The 6-bit decoder's low group needs a NAND4, and no row would check all 64 addresses.
+     - NAND4; a ``rowdec6`` bench over all 64 addresses.
+     - ``rowdec6``
+     - Not built yet: the taller bank is on the pending list.
+   * - R36
+     - minor
+     - The plan called the thick-oxide switches two orders better than ``sg13_lv`` ones; its own table gives about 25 times.
+     - Stated as measured.
+     - none
+     - The datasheet states the switches' off currents as the benches measure them (source switch 1.0 nA at ff with ``vssa`` across it).

@@ -22,7 +22,7 @@ CYCLE_NS = 10.0
 
 # access bench at ss, 1.08 V, -40 C on the extracted array: accepting clock edge at half supply
 # to the slower q bit at half supply
-ACCESS_NS = 5.365
+ACCESS_NS = 5.496
 ACCESS_CONDITION = "ss, 1.08 V, -40 C, extracted array"
 
 UNITS_NS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3, "ms": 1e6, "s": 1e9}

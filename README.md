@@ -16,7 +16,7 @@ JURAM is a 16-word by 16-bit SRAM macro on IHP SG13G2 that holds a low-power rad
 
 ## Results
 
-Each figure names its run, made by `signoff sim signoff/juram.toml BENCH` (or `signoff/juram_array.toml`) on 2026-12-24 at the corner named, and repeated by the CI run of `make test`. "Extracted" means the drawn array's extracted netlist (wiring capacitance) with the periphery on its schematic and estimated wire loads. "Schematic" means schematics throughout.
+Each figure names its bench and corner, and is from the CI run of a clean clone of d2a4ae0 on 2026-12-25 (`make test`, through `signoff run`). "Extracted" means the drawn array's extracted netlist (wiring capacitance) with the periphery on its schematic and estimated wire loads. "Schematic" means schematics throughout.
 
 | Row | Figure | Limit | Status | Run |
 |---|---|---|---|---|
@@ -27,8 +27,8 @@ Each figure names its run, made by `signoff sim signoff/juram.toml BENCH` (or `s
 | Read margin, mean - 4 sigma, worst of 8 points | 84.1 mV (133.1 - 4 x 12.3), schematic | at least 60 mV | met | `margins`, ff, 1.08 V, 85 C, 200 samples |
 | Write trip, mean - 4 sigma, worst of 8 points | 208.4 mV (289.4 - 4 x 20.3), schematic | at least 100 mV | met | `margins`, ss, 1.08 V, -40 C, 200 samples |
 | Hold margin at 0.6 V, mean - 4 sigma, stretch | 227.5 mV (255.8 - 4 x 7.1) against 0, schematic | recorded only | above zero | `hold`, ss, -40 C, 200 samples |
-| Read access, clock edge to `q` | 5.365 ns, extracted, with the routed sequencer's clock-to-output | at most 6 ns | met | `access`, ss, 1.08 V, -40 C |
-| Supply power, reads and writes alternating | 0.154 mW, extracted | at most 0.5 mW | met | `power`, tt |
+| Read access, clock edge to `q` | 5.496 ns, extracted, with the routed sequencer's clock-to-output | at most 6 ns | met | `access`, ss, 1.08 V, -40 C |
+| Supply power, reads and writes alternating | 0.150 mW, extracted | at most 0.5 mW | met | `power`, tt |
 | Pattern, every word | 512 bits, extracted | 512 | met | `pattern_full`, tt |
 | Pattern, three words, each corner | 96 bits, extracted | 96 | met at tt, ss, ff, sf, fs | `pattern_corner` |
 | Pattern, three words, mismatch | 96 bits in each of 8 samples, extracted | 96 | met | `pattern_corner`, ss, 8 samples |
@@ -37,13 +37,23 @@ Each figure names its run, made by `signoff sim signoff/juram.toml BENCH` (or `s
 | Model leakage against the extracted array | 0.17, 0.65, 1.55, 0.74, 1.14% at tt, ss, ff, sf, fs | at most 20% | met at every corner | `model` |
 | Sequencer bench failures | 0, with reset released at 10 phases of the clock | 0 | met | `sequencer` (Icarus) |
 | Sequencer outputs unknown after reset | 0 bits | 0 | met | `sequencer` (Icarus) |
-| Flow setup slack, hold slack, route violations | 0.189 ns, 0.072 ns, 0, routed, slow and fast Liberty with a 5% derate | at least 0 ns, 0 ns, at most 0 | met | `flow` |
-| Sleep current of the whole macro (project row) | 708 nA (2.77 nA a bit) at ff, 13.3 nA (52 pA a bit) at tt, extracted; the array's own supply draws 183 nA and 5.0 nA of it | recorded only | | `sleep`, ff 1.32 V 85 C and tt |
+| Flow setup slack, hold slack, route violations | 0.143 ns, 0.066 ns, 0, routed, slow and fast Liberty with a 5% derate | at least 0 ns, 0 ns, at most 0 | met | `flow` |
+| Sleep current of the whole macro without retention (project row) | 746 nA (2.91 nA a bit) at ff, 14.6 nA (57 pA a bit) at tt, extracted; the array's own supply draws 183 nA and 5.0 nA of it | recorded only | | `sleep`, ff 1.32 V 85 C and tt |
+| Retention current per bit, whole macro (project row) | 350.6 pA, extracted; the array 65% of it | at most 400 pA | met | `retention`, ff, 1.32 V, 85 C |
+| Retention current per bit, stretch | 350.6 pA | at most 150 pA | not met (stretch) | `retention`, ff |
+| Retention current per bit, typical (project row) | 7.97 pA, extracted | at most 20 pA (stretch 5 pA, not met) | met | `retention`, tt |
+| Cell voltage in retention, least of 20 points (project row) | 573.8 mV, extracted | at least 540 mV | met | `retention`, sf, 1.08 V, 85 C |
+| Hold margin in retention, mean - 4 sigma, least of 10 points (project row) | 136.9 mV (172.0 - 4 x 8.8), cell at 540 mV | at least 100 mV | met | `retention_hold`, sf, 1.08 V, 85 C, 200 samples |
+| Every word read back after the wake-up (project row) | 272 of 272 bits, extracted | 272 | met at tt, ss, ff, sf, fs | `wake` |
+| Wake-up, `slp` falling to `ready` (project row) | 9.96 to 9.98 ns | at most 100 ns (goal 20 ns) | met, goal met | `wake`, every corner |
+| Rush ratio, wake-up peak over read peak (project row) | 0.58 to 0.79 | at most 1 | met | `wake`, every corner |
+| `q` before the first read (project row) | at most 45.9 mV | at most 100 mV | met | `wake`, every corner |
+| Write, retention, wake-up and read (project rows) | 64 of 64 bits; word lines 0.02 mV, `q` 0 mV, bitlines 0.14 mV below the supply in retention | 64; 100, 100, 50 mV | met | `wake_cycle`, tt |
 | LU.b and wide-metal spaces on the drawn array (project rows) | 0 and 0 | 0 | met by `make rules`; the signoff rows are pending (`tool:`) | `make rules` |
 | Word lines wrong, every address, `wl_en` high and low (project row) | 0 | 0 | met at every corner | `rowdec` |
-| Word-line delay from `wl_en` (project row) | 0.462 ns, schematic with the drawn array's 28 fF a line | at most 0.5 ns | met | `rowdec`, ss |
-| Sense offset sigma (project row) | 6.44 mV, schematic | at most 8 mV | met | `sense`, ss, 200 samples |
-| Bitline split at `se`, smallest (project row) | 1008 mV, 970 mV above 6 sigma, schematic | at least 48 mV | met | `sense`, ss, 200 samples |
+| Word-line delay from `wl_en` (project row) | 0.463 ns, schematic with the drawn array's 28 fF a line | at most 0.5 ns | met | `rowdec`, ss |
+| Sense offset sigma (project row) | 6.04 mV, schematic | at most 8 mV | met | `sense`, ss, 200 samples |
+| Bitline split at `se`, smallest (project row) | 1026 mV, 990 mV above 6 sigma, schematic | at least 48 mV | met | `sense`, ss, 200 samples |
 
 The drawn cell is 3.21 by 1.52 um (4.88 um2). The array of 16 by 16 cells with its three tie rows is 51.36 by 28.40 um (1459 um2), and 53.82 by 28.40 um (1528.5 um2) with its supply straps, which is the area that `signoff run signoff/juram_array.toml` reports. The attempts on the two leakage rows are recorded in `doc/attempts/`, and `doc/crossings.md` gives each block's shortest bench at the crossings of the ranges.
 

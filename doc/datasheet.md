@@ -8,14 +8,15 @@ The array is drawn (`layout/juram_array.py`) and every figure that includes it c
 
 | Pin | Direction | Function |
 |---|---|---|
-| `vdd`, `vss` | supply | 1.2 V supply of the array, periphery and control buffers |
+| `vdd`, `vss` | supply | 1.2 V supply of the array, periphery and control buffers; the gated periphery rail `vddp` and the cells' source line `vssa` are inner nets |
 | `pc_b` | in | precharge, active low |
 | `wl_en` | in | word-line enable |
 | `we` | in | write enable |
 | `se` | in | sense enable; `q` changes only while it is high |
 | `a[3:0]` | in | word address |
 | `d[15:0]` | in | write data |
-| `q[15:0]` | out | read data, held between reads |
+| `slp` | in | retention, active high; see Retention |
+| `q[15:0]` | out | read data, held between reads, and low from power-up and through retention until the first read |
 
 You drive these pins from the sequencer `juram_seq`, which steps on both edges of a 400 MHz clock (`CLK4X`).
 
@@ -25,8 +26,11 @@ You drive these pins from the sequencer `juram_seq`, which steps on both edges o
 | `rst_n` | in | asynchronous reset, active low |
 | `req`, `wr` | in | request, and write (1) or read (0) |
 | `addr[3:0]`, `din[15:0]` | in | address and write data |
+| `sleep` | in | asks for retention; sampled only at a rising edge where `ready` is high and no request is taken |
 | `ready` | out | a request is accepted when `req` and `ready` are both high at a rising `clk` edge |
-| `pc_b`, `wl_en`, `we`, `se`, `a[3:0]`, `d[15:0]` | out | macro pins |
+| `slp`, `pc_b`, `wl_en`, `we`, `se`, `a[3:0]`, `d[15:0]` | out | macro pins |
+
+`juram_seq` has the parameter `WAKE_CYCLES` (4), the rising edges of `CLK4X` from the fall of `slp` to `ready`.
 
 ## Timing
 
@@ -42,27 +46,115 @@ A cycle is 10 ns. Times are from the rising `CLK4X` edge that accepts the reques
 | 7.5 | rises | `ready` high | `ready` high |
 | 10 | rises | next request accepted | next request accepted |
 
-Reset asserts at once when `rst_n` falls, and its release passes through a two-flop synchroniser on `CLK4X`, so you may release `rst_n` at any phase of the clock. `ready` then rises on the third rising edge after the release. Until then precharge is on, and `wl_en`, `we` and `se` are low. While idle, precharge stays on. You must hold `req` until it is accepted: a request that is dropped again while `ready` is low is never taken. Read data is valid on `q` 5.365 ns after the accepting edge at ss, 1.08 V and -40 C (`access`), ahead of `ready` at 7.5 ns, and stays until the next read's `se`.
+Reset asserts at once when `rst_n` falls, and its release passes through a two-flop synchroniser on `CLK4X`, so you may release `rst_n` at any phase of the clock. Reset holds the macro in retention (`slp` high), so it powers up there. The third rising edge after the release samples `sleep`: with `sleep` low it starts the wake-up, and `ready` rises on the seventh rising edge after the release. Until then precharge is on, and `wl_en`, `we` and `se` are low. While idle, precharge stays on. You must hold `req` until it is accepted: a request that is dropped again while `ready` is low is never taken. Read data is valid on `q` 5.496 ns after the accepting edge at ss, 1.08 V and -40 C (`access`), ahead of `ready` at 7.5 ns, and stays until the next read's `se`.
 
-![One write and then one read of word 9 through juram_seq, with q valid 5.365 ns after the read's clock edge (access bench, ss, 1.08 V, -40 C, extracted array)](timing.png)
+![One write and then one read of word 9 through juram_seq, with q valid 5.496 ns after the read's clock edge (access bench, ss, 1.08 V, -40 C, extracted array)](timing.png)
 
 The diagram is drawn by `make timing-diagram` (`scripts/plot_timing.py`) from `juram_seq` in Icarus, with no gate delays. In the macro benches each sequencer output reaches its pin after the routed sequencer's clock-to-output delay (see Sequencer flow).
 
-## Sleep
+## Sleep without retention
 
-While the radio sleeps you stop `CLK4X` and leave every pin at its idle level: precharge on, `wl_en`, `we` and `se` low. The array then holds its data on the full supply. The `sleep` bench holds the whole macro this way with a checkerboard in the array, and splits its supply current by block.
+If you stop `CLK4X` and leave every pin at its idle level without entering retention (precharge on, `wl_en`, `we`, `se` and `slp` low), the array holds its data on the full supply. The `sleep` bench holds the whole macro this way with a checkerboard in the array, and splits its supply current by block.
 
 | Block | ff, 1.32 V, 85 C | tt, 1.2 V, 27 C |
 |---|---|---|
 | array (cells' own supply and n-well) | 183.4 nA | 5.02 nA |
-| precharge, with the bitline leakage of cells, write drivers and sense amplifiers | 202.3 nA | 3.28 nA |
+| precharge, with the bitline leakage of cells, write drivers and sense amplifiers | 203.5 nA | 3.52 nA |
+| control buffers | 151.2 nA | 2.35 nA |
 | sense amplifiers | 132.8 nA | 1.96 nA |
-| control buffers | 128.0 nA | 1.79 nA |
 | row decoder | 53.2 nA | 1.13 nA |
+| header and its hold latch | 13.2 nA | 0.46 nA |
 | write drivers | 8.8 nA | 0.11 nA |
-| whole macro | 708.5 nA (2.77 nA a bit) | 13.3 nA (52 pA a bit) |
+| whole macro | 746.1 nA (2.91 nA a bit) | 14.56 nA (56.9 pA a bit) |
 
-The array alone, as the specification defines standby leakage (every word line low and the bitlines at the supply), draws 1148 pA a bit at ff (`standby`); in the macro its bitline share is drawn through the precharge devices. The periphery draws about 60% of the sleep current at ff. The figures are from the extracted array with the periphery on its schematic.
+The array alone, as the specification defines standby leakage (every word line low and the bitlines at the supply), draws 1142.5 pA a bit at ff (`standby`); in the macro its bitline share is drawn through the precharge devices. At ff the array's own supply draws 25% of the sleep current and the precharge 27%. The figures are from the extracted array with the periphery on its schematic, in the CI run of a clean clone of d2a4ae0 (see Bench run times).
+
+## Retention
+
+In retention the macro holds its data at a fraction of the sleep current. You enter it through the sequencer with `sleep`, and the macro then does three things at once. The periphery's rail `vddp` loses its header and is held at 0 V, every word line, every `q` and the precharge gate are clamped low, and the cells' source line `vssa` is released from `vss` and rises on the array's own leakage through a diode. The bitlines stay at the supply through the precharge, which retention holds on, and the sense amplifiers stay isolated from them. The n-wells stay on `vdd` and the substrate on `vss`.
+
+| Step | `sleep` | Sequencer | Macro |
+|---|---|---|---|
+| entry | high at a rising edge where `ready` is high and `req` is low | `ready` falls at that edge, `slp` rises at the next | `hold` rises within about a nanosecond: clamps on, header off, `vddp` discharged, source switch open |
+| retention | high | `CLK4X` may stop; `ready` stays low; a held request waits | `vssa` settles on the array's leakage, over microseconds at ff and milliseconds at ss and -40 C |
+| wake-up | low at a rising edge | `slp` falls at that edge; `ready` rises `WAKE_CYCLES` (4) rising edges later, 10 ns | the source switch closes, the header charges `vddp` in two stages, and `hold` falls once `vddp` is back, releasing the clamps |
+| reset | any | `rst_n` low sets `slp` at once; its release runs the same wake-up | the macro powers up in retention, and `q` stays low until the first read |
+
+A request always wins over `sleep` at the same edge, and `sleep` raised during a wake-up waits until `ready` is high. The sequencer's bench in Icarus raises `sleep` at every phase of a read and of a write, holds a request through sleep and wake-up, stops the clock in sleep, resets in sleep and raises `sleep` again during a wake-up (`sequencer`: 0 failures).
+
+![Two writes, retention entry, eight periods of retention, the wake-up and three reads (wake_cycle, tt, extracted array)](retention_timing.png)
+
+The diagram is drawn by `make retention-diagram` from the `wake_cycle` bench at tt. The run starts asleep, as the sequencer powers up: `vssa` sits at its retention level of 0.44 V and `vddp` at 0 V until the first wake-up at 9.3 ns. In the short sleep of this run `vssa` cannot rise (it dips 53 mV below 0 V as the source switch's gate falls, and recovers on leakage), and `vddp` has fallen to 0.64 V when the wake-up starts; the `wake` bench starts from the retention operating point itself.
+
+### Blocks
+
+| Block | Device | W/L (um) | Reason |
+|---|---|---|---|
+| `juram_railbias` | source switch, `sg13_hv_nmos` | 200/0.45 | 16 cells reading at once raise `vssa` 13 mV at ss and 23 mV at ff; off in retention it passes 1.0 nA at ff, 2% of the array's current |
+| | retention diode, `sg13_hv_nmos`, gate on drain | 1/4 | its drop varies little with temperature (571 and 573 mV of cell voltage at sf, 1.08 V, -40 and 85 C), and its 4 um2 hold the mismatch spread of `vssa` to 4 mV sigma |
+| `juram_pgate` | trickle header, `sg13_hv_pmos` | 90/0.4 | charges `vddp` in saturation, 0.7 mA at ss and 2.2 mA at ff, below each corner's read peak |
+| | main header, `sg13_hv_pmos` | 200/0.4 | 125 ohm at ss, turned on over about 1.8 ns once `vddp` is up |
+| | rail discharge, `sg13_hv_nmos` | 1/0.45 | holds `vddp` at 0 V through retention, so no gated node floats |
+| | decoupling, `cap_cmim` | 22 x 22 | 0.73 pF; a read's droop of `vddp` is 54 to 74 mV |
+| clamps (word lines, `q`, precharge gate) | `sg13_hv_nmos` | 0.3/0.45 | thick oxide, so no gate current while on |
+| sense isolation (in `juram_sa`) | `sg13_lv_pmos` | 0.3/0.5 | long, to cut its leakage from the precharged bitlines |
+
+The retention blocks' ports differ from the plan's. `juram_railbias` has `vssa vss slp_b` and no `vdd`, because neither device uses it. `juram_pgate` has `vdd vss vddp slp slp_b hold hold_b`: it takes both polarities of `slp` from the buffers and drives `hold` and `hold_b`, the signal that holds the clamps on until `vddp` is back, and its discharge device needs `vss`. The clamps are driven by `hold`, not by `slp`, and sink into a pin of their own, `vss_clamp`, which the macro ties to `vss` and the `retention` split reads.
+
+Every other device stays `sg13_lv`. The gated blocks (decoder, write drivers, sense amplifiers and control buffers) have their PMOS sources on `vddp` and their n-wells on `vdd`. The header, not a footer, gates them, so every node that retention clamps low has lost its pull-up. The `slp` buffers, the isolation gate (`se` or `hold`, a NAND on `vdd`) and the hold latch stay on `vdd`.
+
+### Current and cell voltage
+
+The `retention` bench holds the whole macro in retention with a checkerboard in the array and takes its operating point, checking that every cell holds its data across its own rails, every `q` is clamped and the hold latch is set. At ff and tt a second copy of the blocks, each on supplies of its own, splits the current.
+
+| Share | ff, 1.32 V, 85 C | tt, 1.2 V, 27 C |
+|---|---|---|
+| array (cells' own supply and n-well) | 58.5 nA (65%) | 1.04 nA (51%) |
+| precharge, with the bitline leakage of cells, write drivers and sense amplifiers | 16.2 nA | 0.73 nA |
+| header and its hold latch | 9.6 nA | 0.17 nA |
+| ungated control (`slp` buffers, isolation gate) | 3.3 nA | 0.10 nA |
+| gated blocks' n-wells | 2.1 nA | 0.01 nA |
+| whole macro | 89.8 nA (350.6 pA a bit) | 2.04 nA (7.97 pA a bit) |
+| clamps, sinking into their own ground | 6.3 nA | 0.91 nA |
+| `vssa` / least cell voltage | 502.6 mV / 817.4 mV | 440.9 mV / 759.1 mV |
+
+The macro in retention draws 12% of its sleep current without retention at ff (746.1 nA, `sleep`) and 14% at tt (14.56 nA). The clamps' current is not drawn by the clamps: it is gate current of the precharge devices and of the cells' access devices, flowing out of the clamped lines, and it is counted once, in the supply shares above. The gated blocks draw nothing from `vddp` (their n-wells return a little into it, which the discharge device sinks). The array is about two thirds of the macro's current, and of the periphery's share the write drivers' stacks and the isolation devices on the precharged bitlines are the largest parts.
+
+Over every corner, both supply ends and both temperature ends, the least cell voltage is 573.8 mV (sf, 1.08 V, 85 C), against the 540 mV at which `retention_hold` judges the cell.
+
+![Retention current per bit against temperature, every corner, both supply ends (retention bench, extracted array)](retention_vs_temperature.png)
+
+The curves and their table (`doc/retention_vs_temperature.md`) are written by `make retention-sweep` (`scripts/retention_vs_temperature.py`), outside CI; its run of 2026-12-25 took 16 CPU-minutes. The current is least at ss and -40 C (0.51 pA a bit at 1.08 V) and most at ff, 85 C and 1.32 V (350.6 pA).
+
+### Hold margin
+
+`retention_hold` holds one cell at the rails and body biases that retention sets, at the 540 mV that the `retention` rows guarantee: word line at 0 V, bitlines and n-well at the supply, substrate at 0 V and the NMOS sources at `vdd` - 0.54 V. Its hold margin is the largest square in the smaller lobe of the butterfly between the cell's own rails.
+
+| Corner | -40 C: mean / sigma / mean - 4 sigma | 85 C: mean / sigma / mean - 4 sigma |
+|---|---|---|
+| tt | 212.6 / 7.9 / 181.0 mV | 201.5 / 7.3 / 172.1 mV |
+| ss | 199.7 / 8.7 / 164.9 mV | 192.1 / 8.3 / 158.7 mV |
+| ff | 214.0 / 7.7 / 183.2 mV | 201.4 / 6.9 / 173.9 mV |
+| sf | 177.9 / 8.9 / 142.2 mV | 172.0 / 8.8 / 136.9 mV |
+| fs | 231.5 / 5.2 / 210.7 mV | 216.5 / 5.4 / 194.9 mV |
+
+Every point is at 1.08 V over 200 samples, and the limit is a mean - 4 sigma of at least 100 mV. The least is 136.9 mV at sf and 85 C, where the weak NMOS sit against strong PMOS.
+
+### Wake-up
+
+The `wake` bench starts from the retention operating point (sequencer in reset, cells holding the checkerboard, `vssa` and `vddp` solved free), checks that `vssa` and `vddp` sit at their sleep levels, wakes the macro through the sequencer and reads every word and then word 0 again.
+
+| Corner | Bits read back right | `slp` to `ready` | Rush / read peak | Rush ratio | `q` before the first read | `vssa` at the start |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 272 of 272 | 9.970 ns | 1.35 / 1.90 mA | 0.711 | 31.6 mV | 440.9 mV |
+| ss, 1.08 V, -40 C | 272 of 272 | 9.957 ns | 0.71 / 1.22 mA | 0.583 | 23.5 mV | 483.6 mV |
+| ff, 1.32 V, 85 C | 272 of 272 | 9.975 ns | 2.18 / 2.75 mA | 0.793 | 45.9 mV | 502.6 mV |
+| sf, 1.08 V, -40 C | 272 of 272 | 9.959 ns | 1.02 / 1.54 mA | 0.662 | 28.5 mV | 505.1 mV |
+| fs, 1.08 V, 85 C | 272 of 272 | 9.967 ns | 0.88 / 1.31 mA | 0.669 | 27.4 mV | 427.6 mV |
+
+The limits are every bit right, a wake-up within 100 ns (goal 20 ns), a rush ratio of at most 1 and `q` below 100 mV until the first read. The wake-up is the sequencer's four clock edges, so it is the same at every corner; In the design runs of `wake` on 2026-12-25, `vddp` reached 90% of the supply 3.2 to 6.6 ns after `slp` fell, within those edges; the bench does not print it.
+
+The rush is the peak supply current from `slp` falling to `ready`, over the peak of the reads that follow. `wake_cycle` writes two words at tt, sleeps for eight periods and wakes: it reads 64 of 64 bits back. Through its 17.5 ns of retention the word lines stay below 0.03 mV, `q` at 0 mV and the bitlines within 0.2 mV of the supply, and the hold latch stays at 1198 mV.
 
 ## Cell
 
@@ -92,7 +184,7 @@ The pictures are drawn by `layout/plot_layout.py` from the GDS that `make layout
 
 `model/juram_model.py` predicts a held cell's leakage from its devices, and `model/margins.py` predicts its read margin, write trip and hold margin. The `model` bench fits both at the corner where it runs, from simulations that it makes there through the kit's models, and needs no other bench's results.
 
-Leakage per device is the sum of four mechanisms: subthreshold current with DIBL, body effect and a temperature-dependent threshold and slope, gate tunnelling through the channel and at the drain edge, GIDL, and junction leakage. Each is fitted on a grid of devices (0.15 to 1.0 um wide, 0.13 to 1.0 um long) and read between grid points in the logarithm of width and length, which carries this kit's reverse short-channel and narrow-width effects. The model takes the cell's sizes from `juram_bitcell` and sums its devices as they are biased in a held cell. The same bench then holds the extracted array in standby and compares. The table is from the CI run of a clean clone of 3dfb0e1 (see Bench run times).
+Leakage per device is the sum of four mechanisms: subthreshold current with DIBL, body effect and a temperature-dependent threshold and slope, gate tunnelling through the channel and at the drain edge, GIDL, and junction leakage. Each is fitted on a grid of devices (0.15 to 1.0 um wide, 0.13 to 1.0 um long) and read between grid points in the logarithm of width and length, which carries this kit's reverse short-channel and narrow-width effects. The model takes the cell's sizes from `juram_bitcell` and sums its devices as they are biased in a held cell. The same bench then holds the extracted array in standby and compares. The table is from the CI run of a clean clone of d2a4ae0 (see Bench run times).
 
 | Corner | Model | Extracted array | Error | Limit |
 |---|---|---|---|---|
@@ -120,15 +212,15 @@ The sweep, with its tables (`doc/failure_rate.md`, `doc/margins_vs_supply.md`), 
 
 ## Sequencer flow
 
-`flow/run_flow.sh` takes `juram_seq` through the kit's stock OpenROAD flow (synthesis, floorplan, placement, clock tree and routing), repaired at the slow and fast corners, and times the routed result with OpenSTA at each corner on its own, with extracted wires and a 5% derate. The clock is 400 MHz with 50 ps of uncertainty, and each macro control must settle within 1.0 ns of the edge that launches it. The figures below are from the `flow` bench in the CI run of 3dfb0e1, which gave the same figures as the design runs of 2026-12-24.
+`flow/run_flow.sh` takes `juram_seq` through the kit's stock OpenROAD flow (synthesis, floorplan, placement, clock tree and routing), repaired at the slow and fast corners, and times the routed result with OpenSTA at each corner on its own, with extracted wires and a 5% derate. The clock is 400 MHz with 50 ps of uncertainty, and each macro control must settle within 1.0 ns of the edge that launches it. The figures below are from the `flow` bench in the CI run of d2a4ae0, which gave the same figures as the design runs of 2026-12-25 that routed the sequencer with `sleep` and `slp`.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Worst setup slack, slow and fast | 0.189 ns (output `d[11]`, slow) | at least 0 |
-| Worst hold slack, slow and fast | 0.072 ns (synchroniser, fast) | at least 0 |
-| Recovery and removal slack of the synchronised reset | 0.587 ns and 0.152 ns | |
+| Worst setup slack, slow and fast | 0.143 ns (output `slp`, slow) | at least 0 |
+| Worst hold slack, slow and fast | 0.066 ns (synchroniser, fast) | at least 0 |
+| Recovery and removal slack of the synchronised reset | 0.601 ns and 0.147 ns | |
 | Violations left by the detailed router | 0 | 0 |
-| Clock-to-output, clock tree and output buffers included | 0.663 to 0.761 ns slow, 0.422 to 0.480 ns typical, 0.283 to 0.323 ns fast | |
+| Clock-to-output, clock tree and output buffers included | 0.651 to 0.807 ns slow, 0.413 to 0.510 ns typical, 0.278 to 0.342 ns fast (the latest is `slp`) | |
 
 The latest clock-to-output at each corner is written to `tb/seq_delays.inc`, and the co-simulated benches delay every sequencer output by it (slow at 1.08 V, typical at 1.2 V, fast at 1.32 V). The `flow` bench fails when that file no longer matches the routed sequencer.
 
@@ -159,49 +251,63 @@ Limits are the specification's. Every figure is from the CI run of a clean clone
 | | fs, 85 C | 435.3 / 19.9 / 355.8 mV | | |
 | Hold margin at 0.6 V, mean / sigma / mean - 4 sigma | ss, -40 C | 255.8 / 7.1 / 227.5 mV, above zero | recorded (stretch) | `hold` |
 | Held cell current | ff, 1.32 V, 85 C | 1152 pA | recorded | `standby` |
-| Read access, clock edge to `q` at half supply | ss, 1.08 V, -40 C | 5.365 ns, extracted, with the routed sequencer's delay | at most 6 ns | `access` |
-| Supply power, reads and writes alternating at 100 MHz | tt | 0.154 mW, extracted | at most 0.5 mW | `power` |
+| Read access, clock edge to `q` at half supply | ss, 1.08 V, -40 C | 5.496 ns, extracted, with the routed sequencer's delay, from the retention wake-up | at most 6 ns | `access` |
+| Supply power, reads and writes alternating at 100 MHz | tt | 0.150 mW, extracted, header and source switch in the path | at most 0.5 mW | `power` |
 | Bits read back right, every word | tt | 512 of 512, extracted | 512 | `pattern_full` |
 | Bits read back right, words 0, 7 and 15 | tt, ss, ff, sf, fs | 96 of 96 at each, extracted | 96 | `pattern_corner` |
 | | ss, 8 mismatch samples | 96 of 96 in each, extracted | 96 | `pattern_corner` |
-| Smallest bitline split at `se` in a checked read | tt / ss / ff / sf / fs | 1167.3 / 1026.6 / 1302.9 / 1049.0 / 1014.0 mV | | `pattern_corner` |
-| Bitline difference as `wl_en` rises in a checked read | worst corner (ss) | 0.78 mV | within the 10 mV precharge budget | `pattern_corner` |
-| | ss, worst of 8 mismatch samples | 1.34 mV | within the 10 mV precharge budget | `pattern_corner` |
-| Sleep current of the whole macro | ff, 1.32 V, 85 C / tt | 708.4 nA / 13.3 nA, extracted | project row, recorded | `sleep` |
-| Sense amplifier offset sigma | ss, 200 samples | 6.44 mV | project row: at most 8 mV | `sense` |
-| Smallest bitline split in the sense column run | ss, 200 samples | 1008.1 mV, 969.4 mV above 6 sigma | project row: at least 48 mV | `sense` |
-| Word-line delay from `wl_en` | ss, with the drawn array's word-line load | 0.462 ns | project row: at most 0.5 ns | `rowdec` |
+| Smallest bitline split at `se` in a checked read | tt / ss / ff / sf / fs | 1170.0 / 1046.3 / 1296.2 / 1058.0 / 1034.4 mV | | `pattern_corner` |
+| Bitline difference as `wl_en` rises in a checked read | worst corner (ss) | 0.58 mV | within the 10 mV precharge budget | `pattern_corner` |
+| | ss, worst of 8 mismatch samples | 0.97 mV | within the 10 mV precharge budget | `pattern_corner` |
+| Sleep current of the whole macro, without retention | ff, 1.32 V, 85 C / tt | 746.1 nA / 14.56 nA, extracted | project row, recorded | `sleep` |
+| Retention current per bit, whole macro | ff, 1.32 V, 85 C | 350.6 pA, extracted | project row: at most 400 pA; stretch 150 pA missed | `retention` |
+| | tt | 7.97 pA, extracted | project row: at most 20 pA; stretch 5 pA missed | `retention` |
+| Cell voltage in retention, least | every corner, 1.08 V and 1.32 V, -40 C and 85 C (20 points) | 573.8 mV (sf, 1.08 V, 85 C), extracted | project row: at least 540 mV | `retention` |
+| Hold margin in retention, mean - 4 sigma, least | 1.08 V, every corner, -40 C and 85 C, 200 samples | 136.9 mV (sf, 85 C), cell at the 540 mV bound | project row: at least 100 mV | `retention_hold` |
+| Bits read back after the wake-up, every word and word 0 again | tt, ss, ff, sf, fs | 272 of 272 at each, extracted | project row: 272 | `wake` |
+| Wake-up, `slp` falling to `ready` | tt, ss, ff, sf, fs | 9.96 to 9.98 ns | project row: at most 100 ns (goal 20 ns, met) | `wake` |
+| Rush ratio, wake-up peak over read peak | tt / ss / ff / sf / fs | 0.71 / 0.58 / 0.79 / 0.66 / 0.67 | project row: at most 1 | `wake` |
+| `q` from reset to the first read, highest | tt, ss, ff, sf, fs | 45.9 mV (ff) | project row: at most 100 mV | `wake` |
+| Write, retention, wake-up and read | tt | 64 of 64 bits; in retention word lines 0.02 mV, `q` 0 mV, bitlines 0.14 mV below the supply | project rows: 64; 100, 100 and 50 mV | `wake_cycle` |
+| Sense amplifier offset sigma | ss, 200 samples | 6.04 mV | project row: at most 8 mV | `sense` |
+| Smallest bitline split in the sense column run | ss, 200 samples | 1025.9 mV, 989.6 mV above 6 sigma | project row: at least 48 mV | `sense` |
+| Word-line delay from `wl_en` | ss, with the drawn array's word-line load | 0.463 ns | project row: at most 0.5 ns | `rowdec` |
 | Model leakage against the extracted array | tt, ss, ff, sf, fs | at most 1.55% (ff); see Model | at most 20% | `model` |
 | Model read margin, mean - 4 sigma, worse of -40 C and 85 C | ss / ff / sf / fs, 1.08 V | 156.0 / 86.6 / 147.7 / 96.4 mV, model | project row: at least 60 mV | `model` |
 | Model write trip, mean - 4 sigma, worse of -40 C and 85 C | ss / ff / sf / fs, 1.08 V | 209.6 / 302.2 / 213.8 / 298.0 mV, model | project row: at least 100 mV | `model` |
-| Sequencer failures and unknown outputs after reset | Icarus, reset released at 10 phases of the clock | 0 and 0 | 0 and 0 | `sequencer` |
-| Routed sequencer: setup slack / hold slack / router violations | slow and fast Liberty, 5% derate | 0.189 ns / 0.072 ns / 0 | at least 0 / at least 0 / 0 | `flow` |
+| Sequencer failures and unknown outputs after reset | Icarus, reset released at 10 phases of the clock, `sleep` raised at 9 offsets around a read and a write | 0 and 0 | 0 and 0 | `sequencer` |
+| Routed sequencer: setup slack / hold slack / router violations | slow and fast Liberty, 5% derate | 0.143 ns / 0.066 ns / 0 | at least 0 / at least 0 / 0 | `flow` |
 | Array read and write, all 256 cells | tt / ss / ff | 0 wrong bits, smallest split 1185.4 / 966.0 / 1276.6 mV, extracted | 0 | `array` (`signoff/juram_array.toml`) |
 
-The bitlines swing nearly to 0 V in a read, because the cell reads with about 20 uA at ss and the word line is open for 2.5 ns. Precharge then has 5 ns to restore them, and it leaves under 1 mV of difference at the five corners, and at most 1.34 mV in the 8 mismatch samples, as the next word line opens. When `pc_b` releases, its gate kicks both bitlines about 31 to 39 mV above the supply (`precharge_droop_mv` is negative); the kick is common to both lines, so the sense amplifier does not see it.
+The bitlines swing nearly to 0 V in a read, because the cell reads with about 20 uA at ss and the word line is open for 2.5 ns. Precharge then has 5 ns to restore them, and it leaves under 1 mV of difference at the five corners and in the 8 mismatch samples as the next word line opens. When `pc_b` releases, its gate kicks both bitlines about 28 to 35 mV above the supply (`precharge_droop_mv` is negative); the kick is common to both lines, so the sense amplifier does not see it.
 
 ## Bench run times
 
-You can read what each bench costs in the CI run of a clean clone of commit 3dfb0e1 on 2026-12-25 (`.ci/run` with an empty HOME, 8 cores, one ngspice thread a run). Times come from the run folders that `signoff run` writes; a run's time is from its deck being written to its log closing, with the runs sharing the cores, so it is close to its CPU time.
+You can read what each bench costs in the CI run of a clean clone of commit d2a4ae0 on 2026-12-25 (`.ci/run` with an empty HOME, 8 cores, at most four simulations at once, one ngspice thread a run). Times come from the run folders that `signoff run` writes; a run's time is from its deck being written to its log closing, so it is close to its CPU time.
 
 | Bench | Runs | Sum of run times | Wall time of the bench |
 |---|---|---|---|
-| `pattern_corner` | 5 corners and 8 samples at ss, 245 ns each, steps up to 200 ps | 94.6 min | 17.5 min |
-| `pattern_full` | tt, 985 ns | 26.5 min | 26.5 min |
-| `margins` | 8 points of 200 samples, read and write | 20.0 min | 3.5 min |
-| `sense` | ss, 200 samples | 14.4 min | 2.9 min |
-| `array` (`signoff/juram_array.toml`) | tt, ss, ff, 256 cells written twice and read | 12.1 min | 4.1 min |
-| `model` | 5 corners | 6.5 min | 2.9 min |
-| `power` | tt, 195 ns | 6.2 min | 6.2 min |
-| `sleep` | ff and tt | 5.5 min | 3.6 min |
-| `access` | ss, 85 ns | 3.0 min | 3.0 min |
-| `baseline_match` | tt, 200 samples | 2.0 min | 0.4 min |
-| `flow` | the stock flow on two threads, timing at three corners | 1.4 min | 1.4 min |
-| `hold` | ss, 200 samples | 1.3 min | 0.3 min |
-| `standby` | ff | 1.2 min | 1.2 min |
-| `rowdec` | 5 corners | 0.8 min | 0.5 min |
+| `pattern_corner` | 5 corners and 8 samples at ss, 255 ns each, steps up to 200 ps, `reltol` 2e-3 | 46.3 min | 17.7 min |
+| `wake` | 5 corners, 200 ns from the retention operating point | 17.9 min | 6.5 min |
+| `pattern_full` | tt, 995 ns, `reltol` 2e-3 | 13.0 min | 13.0 min |
+| `margins` | 8 points of 200 samples, read and write | 12.5 min | 4.3 min |
+| `sense` | ss, 200 samples | 11.7 min | 3.7 min |
+| `array` (`signoff/juram_array.toml`) | tt, ss, ff, 256 cells written twice and read | 7.3 min | 2.5 min |
+| `retention_hold` | 10 points of 200 samples | 6.9 min | 4.0 min |
+| `retention` | 20 points, and the split at ff and tt | 6.3 min | 2.5 min |
+| `model` | 5 corners | 3.6 min | 2.7 min |
+| `power` | tt, 205 ns | 3.5 min | 3.5 min |
+| `sleep` | ff and tt | 3.1 min | 1.6 min |
+| `access` | ss, 95 ns | 2.0 min | 2.0 min |
+| `flow` | the stock flow on two threads, timing at three corners | 1.9 min | 1.9 min |
+| `wake_cycle` | tt, 125 ns | 1.5 min | 1.5 min |
+| `baseline_match` | tt, 200 samples | 1.3 min | 0.6 min |
+| `hold` | ss, 200 samples | 0.8 min | 0.3 min |
+| `standby` | ff | 0.7 min | 0.7 min |
+| `rowdec` | 5 corners | 0.6 min | 0.4 min |
 | `baseline`, `cell_leakage`, `sequencer`, `rules` | one each | under 0.1 min each | |
 
-The three planted faults of `signoff/juram.toml` took 175 s (the cell fault reruns `model` at ss, ff, sf and fs), and the layout fault of `signoff/juram_array.toml` 5 s.
+The retention benches (`retention`, `retention_hold` and `wake` with `wake_cycle`) took 32.6 run-minutes together, within the 40 CPU-minutes planned for them. The four planted faults of `signoff/juram.toml` took 202 s, and the layout fault of `signoff/juram_array.toml` 4 s.
 
-The whole run took 39 min 22 s of wall time and 207 min 57 s of user time (3 min 13 s system), and ended with exit code 0: SIGNOFF OPEN for `juram` and for `juram_array`, with every open item on the pending list. The aims of 180 CPU-minutes and 30 minutes of wall time are missed. The co-simulated benches take 130 of the 208 CPU-minutes, and their time is set by the co-simulation's events, not by the step limit (design notes, "The pattern benches' time is in the co-simulation's events"). `pattern_full`, one run of 26.5 minutes, sets the wall time. Every bench took about a fifth less time than in the CI run of 640caab (239 CPU-minutes), with the same step limits in the pattern benches, so the user time of a run also varies with the state of the machine.
+The whole run took 43 min 0 s of wall time and 151 min 45 s of user time (3 min 59 s system), and ended with exit code 0: SIGNOFF OPEN for `juram` and for `juram_array`, with every open item on the pending list. It is within the 180 CPU-minute limit. The previous clean-clone run, of 0711569 before the pattern benches went to `reltol` 2e-3, took 202.6 CPU-minutes and 55.9 minutes of wall time (design notes, "CI ran over its 180 CPU-minutes with the retention benches"). The user time of a run also varies with the state of the machine: benches that did not change between the two runs took up to a sixth less time in the second.
+
