@@ -80,6 +80,8 @@ In retention the macro holds its data at a fraction of the sleep current. You en
 | wake-up | low at a rising edge | `slp` falls at that edge; `ready` rises `WAKE_CYCLES` (4) rising edges later, 10 ns | the source switch closes, the header charges `vddp` in two stages, and `hold` falls once `vddp` is back, releasing the clamps |
 | reset | any | `rst_n` low sets `slp` at once; its release runs the same wake-up | the macro powers up in retention, and `q` stays low until the first read |
 
+The figures of this section are from the CI run of a clean clone of d2a4ae0 (see Bench run times), except where a sentence names another run.
+
 A request always wins over `sleep` at the same edge, and `sleep` raised during a wake-up waits until `ready` is high. The sequencer's bench in Icarus raises `sleep` at every phase of a read and of a write, holds a request through sleep and wake-up, stops the clock in sleep, resets in sleep and raises `sleep` again during a wake-up (`sequencer`: 0 failures).
 
 ![Two writes, retention entry, eight periods of retention, the wake-up and three reads (wake_cycle, tt, extracted array)](retention_timing.png)
@@ -91,7 +93,7 @@ The diagram is drawn by `make retention-diagram` from the `wake_cycle` bench at 
 | Block | Device | W/L (um) | Reason |
 |---|---|---|---|
 | `juram_railbias` | source switch, `sg13_hv_nmos` | 200/0.45 | 16 cells reading at once raise `vssa` 13 mV at ss and 23 mV at ff; off in retention it passes 1.0 nA at ff, 2% of the array's current |
-| | retention diode, `sg13_hv_nmos`, gate on drain | 1/4 | its drop varies little with temperature (571 and 573 mV of cell voltage at sf, 1.08 V, -40 and 85 C), and its 4 um2 hold the mismatch spread of `vssa` to 4 mV sigma |
+| | retention diode, `sg13_hv_nmos`, gate on drain | 1/4 | its drop varies little with temperature (574.9 and 573.8 mV of cell voltage at sf, 1.08 V, -40 and 85 C, in the CI run), and its 4 um2 hold the mismatch spread of `vssa` to 4 mV sigma |
 | `juram_pgate` | trickle header, `sg13_hv_pmos` | 90/0.4 | charges `vddp` in saturation, 0.7 mA at ss and 2.2 mA at ff, below each corner's read peak |
 | | main header, `sg13_hv_pmos` | 200/0.4 | 125 ohm at ss, turned on over about 1.8 ns once `vddp` is up |
 | | rail discharge, `sg13_hv_nmos` | 1/0.45 | holds `vddp` at 0 V through retention, so no gated node floats |
@@ -99,7 +101,7 @@ The diagram is drawn by `make retention-diagram` from the `wake_cycle` bench at 
 | clamps (word lines, `q`, precharge gate) | `sg13_hv_nmos` | 0.3/0.45 | thick oxide, so no gate current while on |
 | sense isolation (in `juram_sa`) | `sg13_lv_pmos` | 0.3/0.5 | long, to cut its leakage from the precharged bitlines |
 
-The retention blocks' ports differ from the plan's. `juram_railbias` has `vssa vss slp_b` and no `vdd`, because neither device uses it. `juram_pgate` has `vdd vss vddp slp slp_b hold hold_b`: it takes both polarities of `slp` from the buffers and drives `hold` and `hold_b`, the signal that holds the clamps on until `vddp` is back, and its discharge device needs `vss`. The clamps are driven by `hold`, not by `slp`, and sink into a pin of their own, `vss_clamp`, which the macro ties to `vss` and the `retention` split reads.
+The other figures in the Reason column are from the design runs of 2026-12-25. The retention blocks' ports differ from the plan's. `juram_railbias` has `vssa vss slp_b` and no `vdd`, because neither device uses it. `juram_pgate` has `vdd vss vddp slp slp_b hold hold_b`: it takes both polarities of `slp` from the buffers and drives `hold` and `hold_b`, the signal that holds the clamps on until `vddp` is back, and its discharge device needs `vss`. The clamps are driven by `hold`, not by `slp`, and sink into a pin of their own, `vss_clamp`, which the macro ties to `vss` and the `retention` split reads.
 
 Every other device stays `sg13_lv`. The gated blocks (decoder, write drivers, sense amplifiers and control buffers) have their PMOS sources on `vddp` and their n-wells on `vdd`. The header, not a footer, gates them, so every node that retention clamps low has lost its pull-up. The `slp` buffers, the isolation gate (`se` or `hold`, a NAND on `vdd`) and the hold latch stay on `vdd`.
 
@@ -152,7 +154,7 @@ The `wake` bench starts from the retention operating point (sequencer in reset, 
 | sf, 1.08 V, -40 C | 272 of 272 | 9.959 ns | 1.02 / 1.54 mA | 0.662 | 28.5 mV | 505.1 mV |
 | fs, 1.08 V, 85 C | 272 of 272 | 9.967 ns | 0.88 / 1.31 mA | 0.669 | 27.4 mV | 427.6 mV |
 
-The limits are every bit right, a wake-up within 100 ns (goal 20 ns), a rush ratio of at most 1 and `q` below 100 mV until the first read. The wake-up is the sequencer's four clock edges, so it is the same at every corner; In the design runs of `wake` on 2026-12-25, `vddp` reached 90% of the supply 3.2 to 6.6 ns after `slp` fell, within those edges; the bench does not print it.
+The limits are every bit right, a wake-up within 100 ns (goal 20 ns), a rush ratio of at most 1 and `q` below 100 mV until the first read. The wake-up is the sequencer's four clock edges, so it is the same at every corner. In the design runs of `wake` on 2026-12-25, `vddp` reached 90% of the supply 3.2 to 6.6 ns after `slp` fell, within those edges; the bench does not print it.
 
 The rush is the peak supply current from `slp` falling to `ready`, over the peak of the reads that follow. `wake_cycle` writes two words at tt, sleeps for eight periods and wakes: it reads 64 of 64 bits back. Through its 17.5 ns of retention the word lines stay below 0.03 mV, `q` at 0 mV and the bitlines within 0.2 mV of the supply, and the hold latch stays at 1198 mV.
 
