@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: array cosim layout
 
 # netlist and checkerboard state typed out by their script
-array: build/spice/juram_array.sp
+array: build/spice/juram_array.sp build/spice/juram_array64.sp
 build/spice/juram_array.sp: scripts/make_array.py
 	mkdir -p build/spice
 	$(PYTHON) scripts/make_array.py $@ --state build/spice/sleep_state.inc xmacro.xarray \
@@ -22,14 +22,22 @@ build/spice/juram_array.sp: scripts/make_array.py
 	  --nodeset build/spice/retention_split_state.inc xarray \
 	  --held build/spice/held_state.inc xmacro.xarray
 
+# tall array of the 64-word bank
+build/spice/juram_array64.sp: scripts/make_array.py
+	mkdir -p build/spice
+	$(PYTHON) scripts/make_array.py $@ --rows 64 --held build/spice/held64_state.inc xmacro.xarray
+
 # drawn array, from the cell's sizes in its netlist
-layout: build/layout/juram_array.gds
+layout: build/layout/juram_array.gds build/layout/juram_array64.gds
 build/layout/juram_array.gds: layout/juram_array.py spice/juram_bitcell.sp
 	$(PYTHON) layout/juram_array.py --cell spice/juram_bitcell.sp --output $@
+build/layout/juram_array64.gds: layout/juram_array.py spice/juram_bitcell.sp
+	$(PYTHON) layout/juram_array.py --rows 64 --cell spice/juram_bitcell.sp --output $@
 
 # own measure of LU.b and the wide-metal rules on the drawn array
 rules: layout
 	$(PYTHON) layout/rules.py --strict build/layout/juram_array.gds
+	$(PYTHON) layout/rules.py --strict build/layout/juram_array64.gds
 
 # co-simulated sequencer and pattern, one build per run
 COSIM_SOURCES := tb/juram_pattern.sv rtl/juram_seq.sv

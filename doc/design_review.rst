@@ -242,13 +242,13 @@ loads; later rows say where the drawn array's extraction was used.
      - CI could not hold the taller bank as first planned.
      - Six rows of the tall array in CI, each tall deck timed on a 50 ns slice first.
      - CI log
-     - Not built yet: the taller bank is on the pending list.
+     - First timing, before any tall row (design runs of 2026-12-25, ``tb/juram64_slice.sp`` against the same 50 ns slice of the 16-word macro, at tt): 142.0 against 43.5 CPU-s, 2.9 times a time step (25,899 against 8,817 equations), with the tall array on its schematic, so a lower bound. The estimates from it are about 11 CPU-minutes for a tall three-word pattern run, 7 for access and 12 for power. The drawn array's own bench ``array64`` took 4.3 to 5.2 minutes a corner, and ``rowdec6`` 1.6 to 2.3 minutes a corner. The tall rows are not in CI yet; the taller bank stays on the pending list.
    * - R35
      - minor
      - The 6-bit decoder's low group needs a NAND4, and no row would check all 64 addresses.
      - NAND4; a ``rowdec6`` bench over all 64 addresses.
      - ``rowdec6``
-     - Not built yet: the taller bank is on the pending list.
+     - ``juram_rowdec6`` has the NAND4, and ``rowdec6`` checks that the addressed line, and only it, rises for each of the 64 addresses with ``wl_en`` high and stays low with it low. Design runs of 2026-12-25: 0 wrong lines at every corner, word-line delay 0.512 ns at ss (over the 16-word decoder's 0.5 ns, design notes). The planted crossing of words 8 to 15 with 16 to 23 gives 32 wrong lines at tt. Not in a configuration yet (pending).
    * - R36
      - minor
      - The plan called the thick-oxide switches two orders better than ``sg13_lv`` ones; its own table gives about 25 times.

@@ -298,20 +298,25 @@ def orientation(flip_x, flip_y):
             (False, True): db.Trans.M0, (True, True): db.Trans.R180}[(flip_x, flip_y)]
 
 
-def build(sizes, output):
+def array_name(rows):
+    """The top cell's name: juram_array for the 16-row array, juram_array64 for 64 rows."""
+    return "juram_array" if rows == ROWS else f"juram_array{rows}"
+
+
+def build(sizes, output, rows=ROWS):
     d = Dimensions(sizes)
     W, H, T = d.width, d.height, TIE_HEIGHT
     layout = db.Layout()
     layout.dbu = 0.001
     bitcell = make_cell(layout, "juram_bitcell", bitcell_shapes(d))
     tie = make_cell(layout, "juram_tie", tie_shapes(d))
-    top = layout.create_cell("juram_array")
+    top = layout.create_cell(array_name(rows))
 
-    # Stack rows with tie rows at the bottom, after row 7 and at the top. Each of them faces the
-    # cells' bottom edge, so odd rows are mirrored about x and odd columns about y.
+    # Stack rows with tie rows at the bottom, after every eighth row and at the top. Each of them
+    # faces the cells' bottom edge, so odd rows are mirrored about x and odd columns about y.
     row_y, tie_y, y = [], [], 0
-    for row in range(ROWS):
-        if row in (0, TIE_AFTER_ROW + 1):
+    for row in range(rows):
+        if row % (TIE_AFTER_ROW + 1) == 0:
             tie_y.append(y)
             y += T
         row_y.append(y)
@@ -363,7 +368,7 @@ def build(sizes, output):
 
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     layout.write(output)
-    return d, total_width, total_height, layout
+    return d, total_width, total_height, len(tie_y), layout
 
 
 def junctions(layout, d):
@@ -424,22 +429,27 @@ def report_junctions(layout, d):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cell", default="spice/juram_bitcell.sp", help="netlist holding juram_bitcell")
-    parser.add_argument("--output", default="build/layout/juram_array.gds")
+    parser.add_argument("--rows", type=int, default=ROWS,
+                        help=f"word lines in the array (default {ROWS}); 64 draws juram_array64")
+    parser.add_argument("--output", help="GDS to write (default build/layout/ and the top cell's name)")
     args = parser.parse_args()
+    if args.rows < 2 or args.rows % 2:
+        parser.error("--rows must be even and at least 2; the rows are mirrored in pairs")
+    output = args.output or f"build/layout/{array_name(args.rows)}.gds"
 
     sizes = read_sizes(args.cell)
     print(f"sizes from {args.cell} (w/l um): pull-up {sizes['pu'][0] / 1e3:g}/{sizes['pu'][1] / 1e3:g}, "
           f"pull-down {sizes['pd'][0] / 1e3:g}/{sizes['pd'][1] / 1e3:g}, access {sizes['ax'][0] / 1e3:g}/{sizes['ax'][1] / 1e3:g}")
-    d, width, height, layout = build(sizes, args.output)
+    d, width, height, ties, layout = build(sizes, output, args.rows)
     layout_name = "side by side" if d.gap > GATE_EXTENSION + POLY_TO_ACTIV else "one above the other"
     print(f"cell pitch {d.width / 1e3:.3f} x {d.height / 1e3:.3f} um ({d.width * d.height / 1e6:.3f} um2), "
           f"pull-ups {layout_name}, height set by {d.limit}")
     box = layout.top_cell().dbbox()
-    print(f"array {COLUMNS} x {ROWS} cells and 3 tie rows: {width / 1e3:.3f} x {height / 1e3:.3f} um "
+    print(f"array {COLUMNS} x {args.rows} cells and {ties} tie rows: {width / 1e3:.3f} x {height / 1e3:.3f} um "
           f"({width * height / 1e6:.1f} um2), {box.width():.3f} x {box.height():.3f} um with its straps")
     print("drawn junctions (perimeter includes the gate edge):")
     report_junctions(layout, d)
-    print(f"wrote {args.output}")
+    print(f"wrote {output}")
 
 
 if __name__ == "__main__":

@@ -1,23 +1,24 @@
 // JURAM sequencer
 
 module juram_seq #(
+  parameter int ADDR_WIDTH  = 4, // 4 for 16 words, 6 for 64
   parameter int WAKE_CYCLES = 4  // rising edges from the fall of slp to ready
 ) (
-  input  logic        clk,
-  input  logic        rst_n,
-  input  logic        req,
-  input  logic        wr,
-  input  logic [3:0]  addr,
-  input  logic [15:0] din,
-  input  logic        sleep,
-  output logic        ready,
-  output logic        slp,
-  output logic        pc_b,
-  output logic        wl_en,
-  output logic        we,
-  output logic        se,
-  output logic [3:0]  a,
-  output logic [15:0] d
+  input  logic                  clk,
+  input  logic                  rst_n,
+  input  logic                  req,
+  input  logic                  wr,
+  input  logic [ADDR_WIDTH-1:0] addr,
+  input  logic [15:0]           din,
+  input  logic                  sleep,
+  output logic                  ready,
+  output logic                  slp,
+  output logic                  pc_b,
+  output logic                  wl_en,
+  output logic                  we,
+  output logic                  se,
+  output logic [ADDR_WIDTH-1:0] a,
+  output logic [15:0]           d
 );
 
   // release reset on a rising edge

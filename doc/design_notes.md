@@ -181,3 +181,23 @@ The first isolation NAND (1 um PMOS, 0.6 um NMOS) drove 32 isolation gates about
 ## CI ran over its 180 CPU-minutes with the retention benches
 
 The CI run of a clean clone of 0711569 passed, but took 202.6 CPU-minutes of user time (55.9 minutes of wall time, four runs at a time on 8 cores). The retention benches added 39 run-minutes (`wake` 21.4, `retention_hold` 8.6, `retention` 7.1, `wake_cycle` 2.2), and the pattern benches still took 97. The earlier search for the pattern benches' time had tried the step limit, `trtol`, `itl4`, `abstol` and `vntol`, but never `reltol`. At tt, run alone with `rusage all`, `pattern_corner` took 346.5 s with the default 1e-3, 229.9 s with 2e-3 and 190.6 s with 5e-3 (3522, 2929 and 2259 accepted time points), and read 96 of 96 each time, with the smallest split at 1169.86, 1169.95 and 1170.23 mV. With 2e-3 the ff, fs and ss runs and two ss mismatch samples read 96 of 96, with splits within 1.0 mV of the CI run and bitline residuals within 0.1 mV. `pattern_corner` and `pattern_full` now run at 2e-3. `wake` keeps the default, because its rush figure is a peak: with 2e-3 the ff read peak fell from 2.75 to 2.59 mA and the rush ratio rose from 0.79 to 0.85.
+
+## The array bench's enable NAND has its NMOS body on the supply
+
+`tb/array.sp` builds the enable of its bitline drivers from a NAND whose upper NMOS, `xnand_n1`, has its body on `vdd` instead of ground, which forward-biases its junctions whenever the NAND's inner node is low. It came to light while the 64-row bench was written from this one, and that bench ties the body to ground. With the body on ground in `tb/array.sp`, the ss run (`signoff sim signoff/juram_array.toml array --corner ss`) stopped with a timestep too small at 0.75 ns on `blb2`. There was no time left in this change to find why, so the bench keeps its body on `vdd`, passing at tt, ss and ff as before, and the fault stays on the pending list (`array-bench-body`).
+
+## The 64-row bench's bulk write did not flip the other rows
+
+In `tb/array64.sp` the 58 rows that hold the opposite data are written at once, with their word lines raised together. With the 16-row bench's line drivers (1.2 um PMOS, 0.8 um NMOS), 1856 of 2784 cell checks were wrong at ss in a design copy that saved every storage node. Each line must win against 58 pull-ups on one side and 58 access devices on the other, and the reads cannot show the failure, because an unwritten row holds the data being read. The drivers are now ten times wider (12 um and 8 um). The enable devices sit next to the line, so that a released line does not carry the driver's inner node, which had cut the smallest split at ss from 326 to 198 mV. With the final deck every one of the 2784 cells is right at tt, ss and ff. Started from balanced cells, the tt run also stopped with a timestep too small at 0.55 ns, so the deck now starts each cell's high node at the supply, in the inverse checkerboard.
+
+## The 64-row decoder misses the 16-word decoder's 0.5 ns at ss
+
+`juram_rowdec6` drives each low predecode line into eight row NANDs and about 12 fF of wire, and its low group is a NAND4 with `wl_en` on top. The word-line delay from `wl_en` is 0.512 ns at ss, 1.08 V and -40 C, against 0.463 ns for the 16-word decoder. The bench drives `wl_en` with the 16-word bench's 0.6/0.3 um inverter, whose edge slows to about 210 ps into eight NAND4 inputs. A faster rising edge (a narrower `wl_en` PMOS in the NAND4, a smaller low-line NMOS) reached 0.495 ns, but the word line then had not fallen below a tenth of the supply before the next address, so 63 lines were wrong at ss. The decoder keeps the sizes that read every address right. The next step is to drive `wl_en` as the macro's control buffer does, or to strengthen that buffer for the tall macro.
+
+## A crossed predecode line voided the decoder run instead of failing it
+
+With the planted crossing of high lines 1 and 2, the lines of addresses 16 to 23 never rise, so the bench's delay measurement found nothing and signoff voided the run. The fault would then have counted as a crash, not a catch. The draft configuration marks the delay measurement `may_fail`, and the faulted run prints 32 wrong lines at tt and no delay. `signoff/juram64.toml` needs the same line when it is written.
+
+## A held state of the wrong array stops ngspice
+
+The first tall slice included `tb/juram_cosim.inc` as it is, whose held state names the 16-row array's nodes. A `.ic` with a `{vdd}` value on a node that does not exist stops this ngspice with ".ic syntax error" (with a plain number it is only a warning). `tb/juram64_slice.sp` carries the harness lines without the 16-word macro and its held state, and includes the 64-row held state that `make array` types out. Before the tall benches are written, the macro instance and the held state should move out of the shared harness file.
