@@ -200,7 +200,7 @@ loads; later rows say where the drawn array's extraction was used.
      - CI may run on 2 cores with a 120-minute limit, and took 287 CPU-minutes.
      - Hold ``.ci/run`` under 180 CPU-minutes of user time, keeping every locked run; look for the pattern benches' time in solver settings.
      - CI log, user time
-     - The sequencer clock is digital, since it reaches no transistor, which halved the co-simulated benches. Their step limit does not set their time: at tt ``pattern_corner`` took 509.8 CPU-s with 200 ps steps and 508.7 CPU-s with 400 ps, and ``trtol``, ``itl4``, ``abstol`` and ``vntol`` saved at most 2% (design notes). CI of a clean clone of 3dfb0e1, with the model and the flow added, took 208 CPU-minutes; with the retention benches, 0711569 took 202.6. ``reltol`` 2e-3 in the two pattern benches cut ``pattern_corner`` at tt from 346.5 to 229.9 CPU-s with splits within 1 mV (design notes). CI of a clean clone of d2a4ae0: 151.8 CPU-minutes of user time and 43.0 minutes of wall time on 8 cores, at most four simulations at once, exit 0, within the 180 CPU-minute limit; the 30-minute wall-time aim is missed. Per-bench times are in the datasheet.
+     - The sequencer clock is digital, since it reaches no transistor, which halved the co-simulated benches. Their step limit does not set their time: at tt ``pattern_corner`` took 509.8 CPU-s with 200 ps steps and 508.7 CPU-s with 400 ps, and ``trtol``, ``itl4``, ``abstol`` and ``vntol`` saved at most 2% (design notes). CI of a clean clone of 3dfb0e1, with the model and the flow added, took 208 CPU-minutes; with the retention benches, 0711569 took 202.6. ``reltol`` 2e-3 in the two pattern benches cut ``pattern_corner`` at tt from 346.5 to 229.9 CPU-s with splits within 1 mV (design notes). CI of a clean clone of d2a4ae0: 151.8 CPU-minutes of user time and 43.0 minutes of wall time on 8 cores, at most four simulations at once, exit 0, within the 180 CPU-minute limit; of ab1270d, with the tall array's netlist, drawing and rule measure, 157.2 and 44.4; the 30-minute wall-time aim is missed. Per-bench times are in the datasheet.
    * - R28
      - serious
      - With a footer on the periphery, the clamps would pull against pull-ups on the supply: each word-line driver's and output latch's PMOS leaks into its clamped drain, about 110 nA at ff before any cell, and the precharge has no ``vss`` to gate.

@@ -311,5 +311,5 @@ You can read what each bench costs in the CI run of a clean clone of commit d2a4
 
 The retention benches (`retention`, `retention_hold` and `wake` with `wake_cycle`) took 32.6 run-minutes together, within the 40 CPU-minutes planned for them. The four planted faults of `signoff/juram.toml` took 202 s, and the layout fault of `signoff/juram_array.toml` 4 s.
 
-The whole run took 43 min 0 s of wall time and 151 min 45 s of user time (3 min 59 s system), and ended with exit code 0: SIGNOFF OPEN for `juram` and for `juram_array`, with every open item on the pending list. It is within the 180 CPU-minute limit. The previous clean-clone run, of 0711569 before the pattern benches went to `reltol` 2e-3, took 202.6 CPU-minutes and 55.9 minutes of wall time (design notes, "CI ran over its 180 CPU-minutes with the retention benches"). The user time of a run also varies with the state of the machine: benches that did not change between the two runs took up to a sixth less time in the second.
+The whole run took 43 min 0 s of wall time and 151 min 45 s of user time (3 min 59 s system), and ended with exit code 0: SIGNOFF OPEN for `juram` and for `juram_array`, with every open item on the pending list. It is within the 180 CPU-minute limit. The previous clean-clone run, of 0711569 before the pattern benches went to `reltol` 2e-3, took 202.6 CPU-minutes and 55.9 minutes of wall time (design notes, "CI ran over its 180 CPU-minutes with the retention benches"). The user time of a run also varies with the state of the machine: benches that did not change between the two runs took up to a sixth less time in the second. The CI run of a clean clone of ab1270d, which adds the 64-row array's netlist, drawing and rule measure to `make test` and the address width to `juram_seq`, gave the same figures and took 157 min 13 s of user time (4 min 15 s system) and 44 min 21 s of wall time, exit code 0.
 
