@@ -8,7 +8,7 @@ JOBS ?= 3
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && echo 4 || echo $$n)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all array layout rules cosim flow sim test pytest signoff pending crossings sweeps leakage-sweep failure-sweep retention-sweep plots timing-diagram retention-diagram clean
+.PHONY: all array layout rules cosim flow sim test pytest signoff pending regress crossings sweeps leakage-sweep failure-sweep retention-sweep plots timing-diagram retention-diagram clean
 
 all: array cosim layout
 
@@ -25,7 +25,9 @@ build/spice/juram_array.sp: scripts/make_array.py
 # tall array of the 64-word bank
 build/spice/juram_array64.sp: scripts/make_array.py
 	mkdir -p build/spice
-	$(PYTHON) scripts/make_array.py $@ --rows 64 --held build/spice/held64_state.inc xmacro.xarray
+	$(PYTHON) scripts/make_array.py $@ --rows 64 --held build/spice/held64_state.inc xmacro.xarray \
+	  --nodeset build/spice/retention64_state.inc xmacro.xarray \
+	  --nodeset build/spice/retention64_split_state.inc xarray
 
 # drawn array, from the cell's sizes in its netlist
 layout: build/layout/juram_array.gds build/layout/juram_array64.gds
@@ -42,12 +44,18 @@ rules: layout
 # co-simulated sequencer and pattern, one build per run
 COSIM_SOURCES := tb/juram_pattern.sv rtl/juram_seq.sv
 COSIM_RUNS := full corner access power wake sleep
+COSIM64_RUNS := corner access power wake
 
-cosim: $(COSIM_RUNS:%=build/cosim/pattern_%.vvp)
+cosim: $(COSIM_RUNS:%=build/cosim/pattern_%.vvp) $(COSIM64_RUNS:%=build/cosim/pattern64_%.vvp)
 
 $(COSIM_RUNS:%=build/cosim/pattern_%.vvp): build/cosim/pattern_%.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -s juram_pattern -Pjuram_pattern.RUN='"$*"' -o $@ $(COSIM_SOURCES)
+
+# the same runs on the 64-word bank, with a 6-bit address
+$(COSIM64_RUNS:%=build/cosim/pattern64_%.vvp): build/cosim/pattern64_%.vvp: $(COSIM_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s juram_pattern -Pjuram_pattern.RUN='"$*"' -Pjuram_pattern.WORDS=64 -o $@ $(COSIM_SOURCES)
 
 # sequencer through the stock flow, and the co-simulation's delays from its routed result
 flow:
@@ -67,6 +75,14 @@ signoff:
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
+
+# the 64-word bank whole: the CI rows of signoff/juram64.toml and the co-simulated rows that CI
+# cannot hold, with the log kept in build/regress/
+regress: all
+	@mkdir -p build/regress
+	@echo "== signoff run regress/juram64.toml"
+	$(SIGNOFF) run -j $(SIGNOFF_JOBS) regress/juram64.toml > build/regress/juram64.log 2>&1; \
+	  status=$$?; cat build/regress/juram64.log; exit $$status
 
 # each block's shortest bench at the crossings that the corners leave out, outside CI
 crossings: all

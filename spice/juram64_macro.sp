@@ -25,7 +25,7 @@ xa5 a5 a_i5 vddp vdd vss juram_ctrlbuf_stage
 
 * periphery header and array source bias
 xpgate vdd vss vddp slp_i slp_b_i hold hold_b juram_pgate
-xrailbias vssa vss slp_b_i juram_railbias
+xrailbias vssa vss slp_b_i juram_railbias64
 
 * row decoder
 xrowdec a_i0 a_i1 a_i2 a_i3 a_i4 a_i5 wl_en_i hold

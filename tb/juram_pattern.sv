@@ -4,11 +4,13 @@
 // ngspice maps the ports bit by bit in declaration order, highest bit first. The outputs take
 // two vectors, since the Icarus bridge of ngspice handles at most 32 bits a port.
 module juram_pattern #(
-  parameter string RUN = "full"
+  parameter string RUN = "full",
+  parameter int    WORDS = 16,             // 16 or 64
+  parameter int    AW = $clog2(WORDS)
 ) (
-  input  wire [17:0] pins,    // clk, rst_n, q[15:0]
-  output wire [24:0] drive,   // slp inverted, pc_b, wl_en, we, se, a[3:0], d[15:0]
-  output wire [12:0] status   // good[9:0], done, chk, mark
+  input  wire [17:0]    pins,    // clk, rst_n, q[15:0]
+  output wire [20+AW:0] drive,   // slp inverted, pc_b, wl_en, we, se, a[AW-1:0], d[15:0]
+  output wire [13:0]    status   // good[10:0], done, chk, mark
 );
 
   wire        clk = pins[17];
@@ -17,16 +19,16 @@ module juram_pattern #(
 
   logic        req = 1'b0;
   logic        wr = 1'b0;
-  logic [3:0]  addr = '0;
+  logic [AW-1:0] addr = '0;
   logic [15:0] din = '0;
   logic        sleep = 1'b0;
   logic        ready, slp, pc_b, wl_en, we, se;
-  logic [3:0]  a;
+  logic [AW-1:0] a;
   logic [15:0] d;
 
-  juram_seq sequencer (.*);
+  juram_seq #(.ADDR_WIDTH(AW)) sequencer (.*);
 
-  logic [9:0] good = '0;
+  logic [10:0] good = '0;
   logic       done = 1'b0;
   logic       chk = 1'b0;
   logic       mark = 1'b0;
@@ -37,10 +39,10 @@ module juram_pattern #(
   assign status = {good, done, chk, mark};
 
   // planned operations; a read holds its expected data
-  localparam int MAX_OPS = 128;
+  localparam int MAX_OPS = 8 * WORDS;
 
   bit          op_write[MAX_OPS];
-  logic [3:0]  op_addr[MAX_OPS];
+  logic [AW-1:0] op_addr[MAX_OPS];
   logic [15:0] op_data[MAX_OPS];
   bit          op_check[MAX_OPS];
   bit          op_mark[MAX_OPS];
@@ -53,9 +55,9 @@ module juram_pattern #(
   bit          wake_q_check = 1'b0;
   int          sleep_before = -1;
 
-  logic [15:0] contents[16];
+  logic [15:0] contents[WORDS];
   logic [15:0] last_read = 'x;
-  int          checks_left[16];
+  int          checks_left[WORDS];
   logic [15:0] last_write = '0;
 
   task automatic plan_write(input int word, input logic [15:0] data, input bit timed = 1'b0);
@@ -89,8 +91,8 @@ module juram_pattern #(
     int found, spare, word;
     found = -1;
     spare = -1;
-    for (int step = 1; step < 16; step++) begin
-      word = (skip + step) % 16;
+    for (int step = 1; step < WORDS; step++) begin
+      word = (skip + step) % WORDS;
       if (contents[word] === data && checks_left[word] == 0 && spare < 0)
         spare = word;
       if (contents[word] === data && found < 0)
@@ -118,18 +120,18 @@ module juram_pattern #(
 
   // write the checkerboard up, read and invert up, read down
   // Words outside the checked set serve only as holders of the opposite data.
-  task automatic march(input logic [15:0] checked, input logic [15:0] holders);
-    for (int word = 0; word < 16; word++) begin
+  task automatic march(input logic [WORDS-1:0] checked, input logic [WORDS-1:0] holders);
+    for (int word = 0; word < WORDS; word++) begin
       checks_left[word] = checked[word] ? 2 : 0;
       if (checked[word] || holders[word])
         plan_write(word, checkerboard(word));
     end
-    for (int word = 0; word < 16; word++)
+    for (int word = 0; word < WORDS; word++)
       if (checked[word]) begin
         checked_read(word, checkerboard(word));
         plan_write(word, ~checkerboard(word));
       end
-    for (int word = 15; word >= 0; word--)
+    for (int word = WORDS - 1; word >= 0; word--)
       if (checked[word])
         checked_read(word, ~checkerboard(word));
   endtask
@@ -151,7 +153,7 @@ module juram_pattern #(
   task automatic read_held();
     foreach (contents[word])
       contents[word] = checkerboard(word);
-    for (int word = 0; word < 16; word++)
+    for (int word = 0; word < WORDS; word++)
       plan_read(word, 1'b1);
     plan_read(0, 1'b1);
   endtask
@@ -159,12 +161,15 @@ module juram_pattern #(
   // write two words, sleep and read them back
   task automatic sleep_between();
     plan_write(0, 16'h5555);
-    plan_write(15, 16'hAAAA);
+    plan_write(WORDS - 1, 16'hAAAA);
     sleep_before = op_count;
     plan_read(0, 1'b1);
-    plan_read(15, 1'b1);
+    plan_read(WORDS - 1, 1'b1);
     plan_read(0, 1'b1);
   endtask
+
+  // first, middle and last word, with words 1 and 2 as holders of the opposite data
+  localparam logic [WORDS-1:0] CORNER_WORDS = (WORDS'(1) << (WORDS - 1)) | (WORDS'(1) << (WORDS / 2 - 1)) | WORDS'(1);
 
   // plan the run
   initial begin
@@ -172,15 +177,15 @@ module juram_pattern #(
       checks_left[word] = 0;
     case (RUN)
       "full":
-        march(16'hFFFF, 16'h0000);
+        march('1, '0);
       "corner":
-        march(16'h8081, 16'h0006);
+        march(CORNER_WORDS, 'b110);
       "access": begin
         plan_write(0, 16'h0000);
-        plan_write(15, 16'hFFFF);
+        plan_write(WORDS - 1, 16'hFFFF);
         checks_left[0] = 1;
-        checks_left[15] = 1;
-        checked_read(15, 16'hFFFF, 1'b1);
+        checks_left[WORDS - 1] = 1;
+        checked_read(WORDS - 1, 16'hFFFF, 1'b1);
         checked_read(0, 16'h0000, 1'b1);
       end
       "power":

@@ -215,6 +215,32 @@ cload_sq15 sq15 0 5f
 
 .control
 set num_threads=1
+
+* save only what the checks and figures read
+* Each vector that the checks read is looked up through the whole plot, and with every node
+* saved the cell checks took about four times as long as the operating point at ff.
+save vdd xmacro.vssa xmacro.vddp xmacro.hold vmacro#branch
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save q{$bit} xmacro.bl{$bit} xmacro.blb{$bit}
+end
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save xmacro.xarray.q_{$r}_{$c} xmacro.xarray.qb_{$r}_{$c}
+  end
+end
+if split eq 1
+  save vssa varray#branch vprecharge#branch vheader#branch vcontrol#branch vwells#branch vclamps#branch vsource#branch
+  save vtap_control#branch vtap_decoder#branch vtap_sense#branch vtap_drivers#branch
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save sq{$bit}
+  end
+  foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      save xarray.q_{$r}_{$c} xarray.qb_{$r}_{$c}
+    end
+  end
+end
+
 let held_all = 0
 foreach start 86 50 0
   if held_all eq 0

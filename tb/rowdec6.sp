@@ -4,12 +4,15 @@
 .param enrise=1.25n enfall=3.75n
 
 * The maximum step of 100 ps needs the tighter tolerance to keep the delay within a few ps.
-.option reltol=1e-4
+* trtol=20 cut the run by a third at ss and moved the delay by 0.01 ps.
+.option reltol=1e-4 trtol=20
+
+.include spice/juram_ctrlbuf.sp
+.include tb/juram_bench_inverter.inc
 
 vdd vdd 0 {vdd}
 
 * count through the addresses, wl_en pulsed in each
-* The sources are inverted, since each passes through an inverter.
 vs0 s0 0 pulse({vdd} 0 {1*step} {edge} {edge} {1*step-edge} {2*step})
 vs1 s1 0 pulse({vdd} 0 {2*step} {edge} {edge} {2*step-edge} {4*step})
 vs2 s2 0 pulse({vdd} 0 {4*step} {edge} {edge} {4*step-edge} {8*step})
@@ -18,21 +21,24 @@ vs4 s4 0 pulse({vdd} 0 {16*step} {edge} {edge} {16*step-edge} {32*step})
 vs5 s5 0 pulse({vdd} 0 {32*step} {edge} {edge} {32*step-edge} {64*step})
 vse se 0 pulse({vdd} 0 {enrise} {edge} {edge} {enfall-enrise-edge} {step})
 
-* drive the inputs
-xp0 a0    s0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xn0 a0    s0 0   0   sg13_lv_nmos w=0.3u l=0.13u
-xp1 a1    s1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xn1 a1    s1 0   0   sg13_lv_nmos w=0.3u l=0.13u
-xp2 a2    s2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xn2 a2    s2 0   0   sg13_lv_nmos w=0.3u l=0.13u
-xp3 a3    s3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xn3 a3    s3 0   0   sg13_lv_nmos w=0.3u l=0.13u
-xp4 a4    s4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xn4 a4    s4 0   0   sg13_lv_nmos w=0.3u l=0.13u
-xp5 a5    s5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xn5 a5    s5 0   0   sg13_lv_nmos w=0.3u l=0.13u
-xpe wl_en se vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xne wl_en se 0   0   sg13_lv_nmos w=0.3u l=0.13u
+* drive the pins, then buffer them as the macro does
+* Each source passes three inverters, so the sources are inverted. The buffers are those of
+* juram_ctrlbuf, wl_en at its own sizes, so the wl_en edge is the one that the macro gives the
+* eight NAND4 inputs that it drives.
+xpin0 s0 a0_pin vdd 0 juram_bench_inverter
+xpin1 s1 a1_pin vdd 0 juram_bench_inverter
+xpin2 s2 a2_pin vdd 0 juram_bench_inverter
+xpin3 s3 a3_pin vdd 0 juram_bench_inverter
+xpin4 s4 a4_pin vdd 0 juram_bench_inverter
+xpin5 s5 a5_pin vdd 0 juram_bench_inverter
+xpine se wl_en_pin vdd 0 juram_bench_inverter
+xbuf0 a0_pin a0 vdd vdd 0 juram_ctrlbuf_stage
+xbuf1 a1_pin a1 vdd vdd 0 juram_ctrlbuf_stage
+xbuf2 a2_pin a2 vdd vdd 0 juram_ctrlbuf_stage
+xbuf3 a3_pin a3 vdd vdd 0 juram_ctrlbuf_stage
+xbuf4 a4_pin a4 vdd vdd 0 juram_ctrlbuf_stage
+xbuf5 a5_pin a5 vdd vdd 0 juram_ctrlbuf_stage
+xbufe wl_en_pin wl_en vdd vdd 0 juram_ctrlbuf_stage wn1=0.3u wp1=0.6u wn2=0.8u wp2=1.6u
 
 * run the decoder awake
 * The header is on while awake, so the gated rail vddp is taken straight from the supply. hold

@@ -192,12 +192,14 @@ In `tb/array64.sp` the 58 rows that hold the opposite data are written at once, 
 
 ## The 64-row decoder misses the 16-word decoder's 0.5 ns at ss
 
-`juram_rowdec6` drives each low predecode line into eight row NANDs and about 12 fF of wire, and its low group is a NAND4 with `wl_en` on top. The word-line delay from `wl_en` is 0.512 ns at ss, 1.08 V and -40 C, against 0.463 ns for the 16-word decoder. The bench drives `wl_en` with the 16-word bench's 0.6/0.3 um inverter, whose edge slows to about 210 ps into eight NAND4 inputs. A faster rising edge (a narrower `wl_en` PMOS in the NAND4, a smaller low-line NMOS) reached 0.495 ns, but the word line then had not fallen below a tenth of the supply before the next address, so 63 lines were wrong at ss. The decoder keeps the sizes that read every address right. The next step is to drive `wl_en` as the macro's control buffer does, or to strengthen that buffer for the tall macro.
+`juram_rowdec6` drives each low predecode line into eight row NANDs and about 12 fF of wire, and its low group is a NAND4 with `wl_en` on top. The word-line delay from `wl_en` is 0.512 ns at ss, 1.08 V and -40 C, against 0.463 ns for the 16-word decoder. The bench drives `wl_en` with the 16-word bench's 0.6/0.3 um inverter, whose edge slows to about 210 ps into eight NAND4 inputs. A faster rising edge (a narrower `wl_en` PMOS in the NAND4, a smaller low-line NMOS) reached 0.495 ns, but the word line then had not fallen below a tenth of the supply before the next address, so 63 lines were wrong at ss. The decoder keeps the sizes that read every address right.
+
+The fault was in the bench. It drove `wl_en` and the address with the 16-word bench's bare inverter, while the macro drives `wl_en` through the 1.6/0.8 um last stage of its control buffer. `tb/rowdec6.sp` now drives each pin through a bench inverter and then through the macro's own buffer stage (`juram_ctrlbuf_stage` at the macro's sizes), so the `wl_en` edge is the one that the eight NAND4 inputs see in the macro. The delay is measured from `wl_en` at the decoder. With the same decoder, the slowest word line then comes 0.448 ns after `wl_en` at ss, and every line is right at every corner (`signoff run signoff/juram64.toml`, 2026-12-25).
 
 ## A crossed predecode line voided the decoder run instead of failing it
 
-With the planted crossing of high lines 1 and 2, the lines of addresses 16 to 23 never rise, so the bench's delay measurement found nothing and signoff voided the run. The fault would then have counted as a crash, not a catch. The draft configuration marks the delay measurement `may_fail`, and the faulted run prints 32 wrong lines at tt and no delay. `signoff/juram64.toml` needs the same line when it is written.
+With the planted crossing of high lines 1 and 2, the lines of addresses 16 to 23 never rise, so the bench's delay measurement found nothing and signoff voided the run. The fault would then have counted as a crash, not a catch. `signoff/juram64.toml` marks the delay measurement `may_fail`, and the faulted run prints 32 wrong lines and no delay at every corner. An unfaulted run that prints no delay still fails, on the row `rowdec6_delay`.
 
 ## A held state of the wrong array stops ngspice
 
-The first tall slice included `tb/juram_cosim.inc` as it is, whose held state names the 16-row array's nodes. A `.ic` with a `{vdd}` value on a node that does not exist stops this ngspice with ".ic syntax error" (with a plain number it is only a warning). `tb/juram64_slice.sp` carries the harness lines without the 16-word macro and its held state, and includes the 64-row held state that `make array` types out. Before the tall benches are written, the macro instance and the held state should move out of the shared harness file.
+The first tall slice included `tb/juram_cosim.inc` as it is, whose held state names the 16-row array's nodes. A `.ic` with a `{vdd}` value on a node that does not exist stops this ngspice with ".ic syntax error" (with a plain number it is only a warning). The harness is now split. `tb/juram_harness.inc` holds what both macros share (clock, reset, bridges, the control and data drivers, the loads on `q` and the status lines). `tb/juram_cosim.inc` and `tb/juram64_cosim.inc` each add the sequencer's logic model with the address width of their macro, the address drivers, the held state of their own array and the macro instance. The three-word run at tt read 96 of 96 with a smallest split of 1169.95 mV after the split, as before it.
