@@ -6,7 +6,7 @@ concrete cases through it and reported only faults that they could show. A secon
 of the plan and the specification added the cases P1 to P3. A review of the first cut
 added R14 to R19, and a further reading of the plan, the built design and the sign-off
 command's help added R20 to R27. A review of the plan for the retention mode and the taller bank added R28 to
-R36, of which R34 and R35 belong to the taller bank and wait for it. Each row below gives the failing case, its severity, the
+R36, of which R34 and R35 belong to the taller bank. A review of the built retention mode and of the plan for the drawn periphery added R37 to R45. Each row below gives the failing case, its severity, the
 fix, the run that covers it and that run's result. A result names the bench, the corner
 and the figure. Rows R1 to R13 and P1 to P3 were run on the schematic with estimated wire
 loads; later rows say where the drawn array's extraction was used.
@@ -240,18 +240,72 @@ loads; later rows say where the drawn array's extraction was used.
    * - R34
      - serious
      - CI could not hold the taller bank as first planned.
-     - Six rows of the tall array in CI, each tall deck timed on a 50 ns slice first.
-     - CI log
-     - First timing, before any tall row (design runs of 2026-12-25, ``tb/juram64_slice.sp`` against the same 50 ns slice of the 16-word macro, at tt): 142.0 against 43.5 CPU-s, 2.9 times a time step (25,899 against 8,817 equations), with the tall array on its schematic, so a lower bound. The estimates from it are about 11 CPU-minutes for a tall three-word pattern run, 7 for access and 12 for power. The drawn array's own bench ``array64`` took 4.3 to 5.2 minutes a corner, and ``rowdec6`` 1.6 to 2.3 minutes a corner. The tall rows are not in CI yet; the taller bank stays on the pending list.
+     - Six rows of the tall array in CI, each tall deck timed on a 50 ns slice first; the tall co-simulated rows in ``regress/juram64.toml`` (R45).
+     - CI log; slice timings
+     - Slices of 50 ns, design runs of 2026-12-25 with the extracted 64-row array: the three-word run at tt took 146.6 against 32.8 CPU-s of analysis for the 16-word macro (4.5 times, 1726 against 1657 iterations), and the wake-up at ss 807 against 104 CPU-s, of which the operating point 669 against 60 s. CI run of a clean clone of 4ed5acf: ``array64`` took 14.3 run-minutes over three corners and ``rowdec6`` with its fault 16.5, and the whole run 153.8 CPU-minutes of user time (46.8 minutes of wall time).
    * - R35
      - minor
      - The 6-bit decoder's low group needs a NAND4, and no row would check all 64 addresses.
-     - NAND4; a ``rowdec6`` bench over all 64 addresses.
-     - ``rowdec6``
-     - ``juram_rowdec6`` has the NAND4, and ``rowdec6`` checks that the addressed line, and only it, rises for each of the 64 addresses with ``wl_en`` high and stays low with it low. Design runs of 2026-12-25: 0 wrong lines at every corner, word-line delay 0.512 ns at ss (over the 16-word decoder's 0.5 ns, design notes). The planted crossing of words 8 to 15 with 16 to 23 gives 32 wrong lines at tt. Not in a configuration yet (pending).
+     - NAND4; a ``rowdec6`` bench over all 64 addresses, with ``wl_en`` and the address fed through the macro's own buffers.
+     - ``rowdec6`` at every corner (rows ``rowdec6_one_hot`` and ``rowdec6_delay``); the planted fault ``rowdec6_predecode_cross``
+     - CI run of 4ed5acf: 0 wrong lines at all five corners; slowest word line 0.308, 0.448, 0.235, 0.370 and 0.401 ns after ``wl_en`` at tt, ss, ff, sf and fs, within the 0.5 ns of the 16-word decoder. The planted crossing of words 8 to 15 with 16 to 23 gives 32 wrong lines at every corner.
    * - R36
      - minor
      - The plan called the thick-oxide switches two orders better than ``sg13_lv`` ones; its own table gives about 25 times.
      - Stated as measured.
      - none
      - The datasheet states the switches' off currents as the benches measure them (source switch 1.0 nA at ff with ``vssa`` across it).
+   * - R37
+     - serious
+     - The output latch of ``juram_sa`` keeps the last read through retention: its thick-oxide clamp loses to the latch's own PMOS while ``vddp`` decays, so after a read of ones and a long sleep ``q`` is near the supply before the first read, and at ss and sf a read back loses bits.
+     - ``hold_b`` as a third input of the NAND that makes ``qb``, so that the latch resets itself when ``hold`` rises; ``wake_cycle`` reads ones before a sleep that empties ``vddp``, at tt, ss and sf, and ``wake`` starts with the latches at 1 as well as 0.
+     - ``wake_cycle`` at tt, ss and sf; ``wake``
+     - Open, not repaired or rerun yet (pending ``sense-latch-retention``). Today's ``wake_cycle`` writes before it sleeps and ``wake`` starts with the latches at 0, so CI does not see it.
+   * - R38
+     - minor
+     - The cell differential dips to 549.0 mV at sf, -40 C through the wake-up, while the cell-voltage row reads only the operating point.
+     - A row on the least cell differential through the wake transient, at least 540 mV, at every corner of ``wake``.
+     - ``wake``
+     - Open, not built yet.
+   * - R39
+     - minor
+     - Stale claims in comments and the datasheet (switch on-resistance, isolation leakage, rail-bias voltages, no periphery node floating, hold and discharge times, the rise of ``vssa`` in a read).
+     - Each claim restated from a named run, or removed.
+     - none
+     - Open, not restated yet.
+   * - R40
+     - minor
+     - ``tb/array.sp`` ties the body of its enable NAND's upper NMOS to ``vdd``.
+     - Body to ground, the ss time step fixed with the solver, the pending key gone.
+     - ``array_read_write``
+     - Open (pending ``array-bench-body``). ``tb/array64.sp`` has the body on ground and passes at tt, ss and ff.
+   * - R41
+     - serious
+     - A decoder tiled at 1.52 um from row 0 misses the array's tie rows, so its word lines land 1.36 um off from row 8 on (10.9 um at row 63 of the tall bank), which only the assembled macro's LVS would show.
+     - The decoders follow the array's rows, tie rows included, from one constants module.
+     - LVS of the assembled macro
+     - Open: no decoder is drawn yet.
+   * - R42
+     - serious
+     - The floorplan put the control buffers and the header in a top strip while their loads sit in the column strip at the bottom, so ``se``, ``iso`` and ``d`` would run 80 to 170 um that no extraction or estimate holds.
+     - ``juram_colbuf`` beside the column strip, ``juram_rowbuf`` beside the decoder, ``juram_pgate`` in the corner between them.
+     - ``colbuf``, ``rowbuf``; the assembled macro's rows
+     - Open: the periphery is not drawn yet.
+   * - R43
+     - serious
+     - The parent netlists estimate wire for a 2.6 um column and count wire that drawn leaves will hold.
+     - Estimates restated for the drawn 3.21 um column, counting only wire outside the drawn leaves; later the assembled extraction in their place.
+     - every macro row, before and after
+     - Open (pending ``drawn-periphery``). ``juram64_macro`` carries the same estimates as ``juram_macro``.
+   * - R44
+     - serious
+     - One 1/4 um thick-oxide rail diode under 1024 cells leaves 538.8 mV (sf, 1.08 V, -40 C) and 491.6 mV (85 C) across the cells, below the 540 mV at which ``retention_hold`` judges them.
+     - ``juram_railbias64``: the same source switch and four such diodes, each a device of its own; the tall bank's cell voltage at both supply and temperature ends of every corner, with its current split.
+     - ``retention64`` (``make regress``)
+     - ``make regress`` of 2026-12-25 on 4ed5acf: the least cell voltage over the 20 points is 573.6 mV (sf, 1.08 V, 85 C), 574.9 mV at sf, 1.08 V, -40 C, against the 540 mV bound; 263.7 pA a bit at ff, 1.32 V, 85 C with ``vssa`` at 503.4 mV, of which the array 234.0 nA of 270.0 nA.
+   * - R45
+     - serious
+     - CI cannot hold every row of the tall bank and the drawn blocks: about 300 CPU-minutes against 180.
+     - A ledger of configurations from measured minutes; the tall co-simulated rows in ``regress/juram64.toml`` under ``make regress``; CI keeps the tall array and ``rowdec6`` with its fault.
+     - CI log, user time; the datasheet's bench times
+     - CI run of a clean clone of 4ed5acf: 153.8 CPU-minutes of user time and 46.8 minutes of wall time, exit 0, with ``juram_array64`` and ``juram64`` in CI. The tall co-simulated rows ran in ``make regress`` on 2026-12-25: 13 of 13 rows met, 242 CPU-minutes of user time and 63.4 minutes of wall time.

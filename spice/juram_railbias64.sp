@@ -6,10 +6,9 @@
 xswitch vssa slp_b vss vss sg13_hv_nmos w=200u l=0.45u ng=20   ;* thick oxide, as juram_railbias
 
 * retention diodes, gate on drain
-* 1024 held cells over juram_railbias's one diode would leave 538.8 mV across the cells at sf,
-* 1.08 V, -40 C and 491.6 mV at 85 C, below the 540 mV at which the cell's hold margin is judged.
-* Four diodes carry a quarter of the current each, as the one diode does under 256 cells. Each is
-* drawn as a device of its own, since m= on a subcircuit can be dropped.
+* Under 1024 cells one diode would leave the cells below the 540 mV at which their hold margin
+* is judged (sf, 1.08 V). Four carry a quarter of the current each, as the one diode does under
+* 256 cells. Each is a device of its own, since m= on a subcircuit can be dropped.
 xdiode0 vssa vssa vss vss sg13_hv_nmos w=1u l=4u
 xdiode1 vssa vssa vss vss sg13_hv_nmos w=1u l=4u
 xdiode2 vssa vssa vss vss sg13_hv_nmos w=1u l=4u

@@ -4,7 +4,7 @@
 .param enrise=1.25n enfall=3.75n
 
 * The maximum step of 100 ps needs the tighter tolerance to keep the delay within a few ps.
-* trtol=20 cut the run by a third at ss and moved the delay by 0.01 ps.
+* trtol=20 cut the run at ss by 29% and moved the delay by 1.6 ps.
 .option reltol=1e-4 trtol=20
 
 .include spice/juram_ctrlbuf.sp

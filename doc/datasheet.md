@@ -67,7 +67,7 @@ If you stop `CLK4X` and leave every pin at its idle level without entering reten
 | write drivers | 8.8 nA | 0.11 nA |
 | whole macro | 746.1 nA (2.91 nA a bit) | 14.56 nA (56.9 pA a bit) |
 
-The array alone, as the specification defines standby leakage (every word line low and the bitlines at the supply), draws 1142.5 pA a bit at ff (`standby`); in the macro its bitline share is drawn through the precharge devices. At ff the array's own supply draws 25% of the sleep current and the precharge 27%. The figures are from the extracted array with the periphery on its schematic, in the CI run of a clean clone of d2a4ae0 (see Bench run times).
+The array alone, as the specification defines standby leakage (every word line low and the bitlines at the supply), draws 1142.5 pA a bit at ff (`standby`); in the macro its bitline share is drawn through the precharge devices. At ff the array's own supply draws 25% of the sleep current and the precharge 27%. The figures are from the extracted array with the periphery on its schematic, in the CI run of a clean clone of 4ed5acf (see Bench run times).
 
 ## Retention
 
@@ -80,7 +80,7 @@ In retention the macro holds its data at a fraction of the sleep current. You en
 | wake-up | low at a rising edge | `slp` falls at that edge; `ready` rises `WAKE_CYCLES` (4) rising edges later, 10 ns | the source switch closes, the header charges `vddp` in two stages, and `hold` falls once `vddp` is back, releasing the clamps |
 | reset | any | `rst_n` low sets `slp` at once; its release runs the same wake-up | the macro powers up in retention, and `q` stays low until the first read |
 
-The figures of this section are from the CI run of a clean clone of d2a4ae0 (see Bench run times), except where a sentence names another run.
+The figures of this section are from the CI run of a clean clone of 4ed5acf (see Bench run times), except where a sentence names another run.
 
 A request always wins over `sleep` at the same edge, and `sleep` raised during a wake-up waits until `ready` is high. The sequencer's bench in Icarus raises `sleep` at every phase of a read and of a write, holds a request through sleep and wake-up, stops the clock in sleep, resets in sleep and raises `sleep` again during a wake-up (`sequencer`: 0 failures).
 
@@ -186,7 +186,7 @@ The pictures are drawn by `layout/plot_layout.py` from the GDS that `make layout
 
 `model/juram_model.py` predicts a held cell's leakage from its devices, and `model/margins.py` predicts its read margin, write trip and hold margin. The `model` bench fits both at the corner where it runs, from simulations that it makes there through the kit's models, and needs no other bench's results.
 
-Leakage per device is the sum of four mechanisms: subthreshold current with DIBL, body effect and a temperature-dependent threshold and slope, gate tunnelling through the channel and at the drain edge, GIDL, and junction leakage. Each is fitted on a grid of devices (0.15 to 1.0 um wide, 0.13 to 1.0 um long) and read between grid points in the logarithm of width and length, which carries this kit's reverse short-channel and narrow-width effects. The model takes the cell's sizes from `juram_bitcell` and sums its devices as they are biased in a held cell. The same bench then holds the extracted array in standby and compares. The table is from the CI run of a clean clone of d2a4ae0 (see Bench run times).
+Leakage per device is the sum of four mechanisms: subthreshold current with DIBL, body effect and a temperature-dependent threshold and slope, gate tunnelling through the channel and at the drain edge, GIDL, and junction leakage. Each is fitted on a grid of devices (0.15 to 1.0 um wide, 0.13 to 1.0 um long) and read between grid points in the logarithm of width and length, which carries this kit's reverse short-channel and narrow-width effects. The model takes the cell's sizes from `juram_bitcell` and sums its devices as they are biased in a held cell. The same bench then holds the extracted array in standby and compares. The table is from the CI run of a clean clone of 4ed5acf (see Bench run times).
 
 | Corner | Model | Extracted array | Error | Limit |
 |---|---|---|---|---|
@@ -214,7 +214,7 @@ The sweep, with its tables (`doc/failure_rate.md`, `doc/margins_vs_supply.md`), 
 
 ## Sequencer flow
 
-`flow/run_flow.sh` takes `juram_seq` through the kit's stock OpenROAD flow (synthesis, floorplan, placement, clock tree and routing), repaired at the slow and fast corners, and times the routed result with OpenSTA at each corner on its own, with extracted wires and a 5% derate. The clock is 400 MHz with 50 ps of uncertainty, and each macro control must settle within 1.0 ns of the edge that launches it. The figures below are from the `flow` bench in the CI run of d2a4ae0, which gave the same figures as the design runs of 2026-12-25 that routed the sequencer with `sleep` and `slp`.
+`flow/run_flow.sh` takes `juram_seq` through the kit's stock OpenROAD flow (synthesis, floorplan, placement, clock tree and routing), repaired at the slow and fast corners, and times the routed result with OpenSTA at each corner on its own, with extracted wires and a 5% derate. The clock is 400 MHz with 50 ps of uncertainty, and each macro control must settle within 1.0 ns of the edge that launches it. The figures below are from the `flow` bench in the CI run of 4ed5acf, which gave the same figures as the design runs of 2026-12-25 that routed the sequencer with `sleep` and `slp`.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -258,9 +258,9 @@ Limits are the specification's. Every figure is from the CI run of a clean clone
 | Bits read back right, every word | tt | 512 of 512, extracted | 512 | `pattern_full` |
 | Bits read back right, words 0, 7 and 15 | tt, ss, ff, sf, fs | 96 of 96 at each, extracted | 96 | `pattern_corner` |
 | | ss, 8 mismatch samples | 96 of 96 in each, extracted | 96 | `pattern_corner` |
-| Smallest bitline split at `se` in a checked read | tt / ss / ff / sf / fs | 1170.0 / 1046.3 / 1296.2 / 1058.0 / 1034.4 mV | | `pattern_corner` |
-| Bitline difference as `wl_en` rises in a checked read | worst corner (ss) | 0.58 mV | within the 10 mV precharge budget | `pattern_corner` |
-| | ss, worst of 8 mismatch samples | 0.97 mV | within the 10 mV precharge budget | `pattern_corner` |
+| Smallest bitline split at `se` in a checked read | tt / ss / ff / sf / fs | 1170.2 / 1045.7 / 1293.8 / 1057.1 / 1033.4 mV | | `pattern_corner` |
+| Bitline difference as `wl_en` rises in a checked read | worst corner (sf) | 0.54 mV | within the 10 mV precharge budget | `pattern_corner` |
+| | ss, worst of 8 mismatch samples | 0.96 mV | within the 10 mV precharge budget | `pattern_corner` |
 | Sleep current of the whole macro, without retention | ff, 1.32 V, 85 C / tt | 746.1 nA / 14.56 nA, extracted | project row, recorded | `sleep` |
 | Retention current per bit, whole macro | ff, 1.32 V, 85 C | 350.6 pA, extracted | project row: at most 400 pA; stretch 150 pA missed | `retention` |
 | | tt | 7.97 pA, extracted | project row: at most 20 pA; stretch 5 pA missed | `retention` |
@@ -283,33 +283,97 @@ Limits are the specification's. Every figure is from the CI run of a clean clone
 
 The bitlines swing nearly to 0 V in a read, because the cell reads with about 20 uA at ss and the word line is open for 2.5 ns. Precharge then has 5 ns to restore them, and it leaves under 1 mV of difference at the five corners and in the 8 mismatch samples as the next word line opens. When `pc_b` releases, its gate kicks both bitlines about 28 to 35 mV above the supply (`precharge_droop_mv` is negative); the kick is common to both lines, so the sense amplifier does not see it.
 
-## Bench run times
+## 64-word bank
 
-You can read what each bench costs in the CI run of a clean clone of commit d2a4ae0 on 2026-12-25 (`.ci/run` with an empty HOME, 8 cores, at most four simulations at once, one ngspice thread a run). Times come from the run folders that `signoff run` writes; a run's time is from its deck being written to its log closing, so it is close to its CPU time.
+`juram64_macro` holds 64 words by 16 bits (1024 bits, 128 bytes), so that a whole IEEE 802.15.4 frame (at most 127 bytes) fits in one bank. It is built from the same cell, column periphery, control buffers, header and sequencer as the 16-word macro. The 16-word macro stays the one that the specification's locked rows judge, and the 64-word bank has rows of its own at the same limits and corners.
+
+| Block | What differs from the 16-word macro |
+|---|---|
+| `juram_array64` | 64 rows of 16 cells, typed out by `scripts/make_array.py --rows 64` and drawn by `layout/juram_array.py --rows 64`, with a tie row below row 0, after every eighth row and at the top (nine in all) |
+| `juram_rowdec6` | two 3-to-8 predecoders, each line a NAND and an inverter, the low group's a NAND4 with `wl_en`; each row a NAND2 and an inverter driver with its clamp, on `vddp` like the 16-word decoder |
+| `juram_railbias64` | the same source switch, with four retention diodes in place of one, so each carries the current of 256 cells |
+| address buffers | `a4` and `a5` take a stage of `juram_ctrlbuf` beside it |
+| `juram_seq` | the same source with `ADDR_WIDTH = 6` |
+
+You drive the pins as for the 16-word macro, with the address on `a[5:0]` and `addr[5:0]` of `juram_seq #(.ADDR_WIDTH(6))`. The sequencer's flow and its Icarus bench run at the 4-bit width; the 6-bit sequencer runs in the co-simulated benches below, with the clock-to-output delays of the routed 4-bit one.
+
+The drawn array is 51.36 by 109.52 um, and 53.82 by 109.52 um (5894.4 um2, 5.76 um2 a bit) with its supply straps, the area that `signoff run signoff/juram_array64.toml` reports. A bitline carries 34.2 to 34.5 fF of extracted wiring, four times the 16-row array's 8.7 to 8.8 fF. `signoff run signoff/juram_array64.toml` finds zero DRC errors and an LVS match, and `make rules` finds no LU.b or wide-metal violation on it.
+
+### Figures
+
+The rows of `signoff/juram64.toml` and `signoff/juram_array64.toml` run in CI, and their figures are from the CI run of a clean clone of 4ed5acf on 2026-12-25. The co-simulated rows are in `regress/juram64.toml`, and their figures are from the `make regress` run of 2026-12-25 on 4ed5acf (`make regress`, at most four simulations at once on 8 cores). "Extracted" means the drawn 64-row array's extracted netlist with the periphery on its schematic and the 16-word macro's estimated wire loads.
+
+| Characteristic | Condition | Value | Limit | Bench | Run |
+|---|---|---|---|---|---|
+| Rows 0, 1, 31, 32, 62 and 63 written through the bitlines and read back, the 58 other rows holding the opposite data | tt / ss / ff | 0 wrong bits, smallest split 704.1 / 326.5 / 1009.0 mV, extracted | 0 (locked row `array_read_write`) | `array64` | CI |
+| Word lines wrong over 64 addresses, `wl_en` high and low | tt, ss, ff, sf, fs | 0 at each | project row: 0 | `rowdec6` | CI |
+| Slowest word line after `wl_en`, through the macro's buffers | tt / ss / ff / sf / fs | 0.308 / 0.448 / 0.235 / 0.370 / 0.401 ns | project row: at most 0.5 ns | `rowdec6` | CI |
+| Planted crossing of words 8 to 15 with 16 to 23 | every corner | 32 wrong lines, caught | fails `rowdec6_one_hot` | `rowdec6` | CI |
+| Bits read back right, words 0, 31 and 63 in March order | tt, ss, ff, sf, fs | 96 of 96 at each, extracted | project row: 96 | `pattern64` | regress |
+| Smallest bitline split at `se` in a checked read | tt / ss / ff / sf / fs | 1113.6 / 802.4 / 1235.1 / 905.6 / 956.8 mV | | `pattern64` | regress |
+| Bitline difference as `wl_en` rises in a checked read | worst corner (tt) | 0.53 mV | within the 10 mV precharge budget | `pattern64` | regress |
+| Read access, clock edge to `q` at half supply | ss, 1.08 V, -40 C | 5.498 ns, extracted, with the routed 4-bit sequencer's delay | project row: at most 6 ns | `access64` | regress |
+| Supply power, reads and writes alternating at 100 MHz | tt | 0.240 mW, extracted | project row: at most 0.5 mW | `power64` | regress |
+| Retention current per bit, whole macro | ff, 1.32 V, 85 C | 263.7 pA (270.0 nA), extracted | project row: at most 400 pA; stretch 150 pA missed | `retention64` | regress |
+| | tt | 5.29 pA (5.41 nA), extracted | project row: at most 20 pA; stretch 5 pA missed | `retention64` | regress |
+| Cell voltage in retention, least | every corner, 1.08 V and 1.32 V, -40 C and 85 C (20 points) | 573.6 mV (sf, 1.08 V, 85 C), extracted | project row: at least 540 mV | `retention64` | regress |
+| Retention current by block | ff / tt | array 234.0 / 4.15 nA, precharge 18.5 / 0.98, clamps 10.4 / 1.29, header 9.6 / 0.17, gated wells 4.6 / 0.016, control 3.3 / 0.10, gated rail -2.7 / -0.03 nA; source line 232.3 / 3.97 nA | recorded | `retention64` | regress |
+| Bits read back after the wake-up, every word and word 0 again | ss, ff | 1040 of 1040 at each, extracted | project row: 1040 | `wake64` | regress |
+| Wake-up, `slp` falling to `ready` | ss / ff | 9.957 / 9.975 ns | project row: at most 100 ns (goal 20 ns, met) | `wake64` | regress |
+| Rush ratio, wake-up peak over read peak | ss / ff | 0.873 (1.14 / 1.31 mA) / 0.829 (2.65 / 3.20 mA) | project row: at most 1 | `wake64` | regress |
+| `q` from reset to the first read, highest | ss / ff | 20.6 / 39.9 mV | project row: at most 100 mV | `wake64` | regress |
+| Bitline split at `se` in a 64-cell column, least | ss, 200 samples | 820.3 mV (mean 932.6, sigma 37.3 mV), schematic, with the drawn 34.5 fF of bitline wire | project row: at least 48 mV | `sense64` | regress |
+
+At ff the bank holds its data in retention at 263.7 pA a bit against 350.6 pA for the 16-word macro, because the periphery's share is spread over four times the bits: the array takes 87% of the current (234.0 of 270.0 nA) against 65%. The wake-up peak grows with the bank more than a read's peak does (1.14 against 0.71 mA at ss, while the read peak is 1.31 against 1.22 mA), so the rush ratio is 0.873 at ss against 0.583. `wake64` ran at ss and ff only; tt, sf and fs were not run.
+
+No run writes and reads every word of the 64-word macro through the sequencer. The March run over 64 words is about four times as many operations as the 16-word `pattern_full`, at about 4.5 times its cost a time step, which comes to about three CPU-hours. Each address is covered in parts instead. `rowdec6` shows that each of the 64 addresses raises its own word line and no other, with `wl_en` high and low, at every corner. `array64` writes and reads the rows at both ends and in the middle of the drawn array through its bitlines, against 58 rows that hold the opposite data. `pattern64` takes words 0, 31 and 63 through the sequencer, the decoder and the column periphery in March order, so a stuck upper address bit (word 63 read as word 31) fails it. `wake64` reads every one of the 64 words after the wake-up from the retention operating point, which holds the checkerboard in every cell.
+
+### Runs outside CI
+
+CI holds the drawn array's row and the decoder with its fault (section "Bench run times"). The co-simulated rows would add about 236 CPU-minutes and take CI past its 180 CPU-minute limit, so they run in `make regress`, whose log is `build/regress/juram64.log`. Its run of 2026-12-25 on 4ed5acf took:
 
 | Bench | Runs | Sum of run times | Wall time of the bench |
 |---|---|---|---|
-| `pattern_corner` | 5 corners and 8 samples at ss, 255 ns each, steps up to 200 ps, `reltol` 2e-3 | 46.3 min | 17.7 min |
-| `wake` | 5 corners, 200 ns from the retention operating point | 17.9 min | 6.5 min |
-| `pattern_full` | tt, 995 ns, `reltol` 2e-3 | 13.0 min | 13.0 min |
-| `margins` | 8 points of 200 samples, read and write | 12.5 min | 4.3 min |
-| `sense` | ss, 200 samples | 11.7 min | 3.7 min |
-| `array` (`signoff/juram_array.toml`) | tt, ss, ff, 256 cells written twice and read | 7.3 min | 2.5 min |
-| `retention_hold` | 10 points of 200 samples | 6.9 min | 4.0 min |
-| `retention` | 20 points, and the split at ff and tt | 6.3 min | 2.5 min |
-| `model` | 5 corners | 3.6 min | 2.7 min |
-| `power` | tt, 205 ns | 3.5 min | 3.5 min |
-| `sleep` | ff and tt | 3.1 min | 1.6 min |
-| `access` | ss, 95 ns | 2.0 min | 2.0 min |
-| `flow` | the stock flow on two threads, timing at three corners | 1.9 min | 1.9 min |
-| `wake_cycle` | tt, 125 ns | 1.5 min | 1.5 min |
-| `baseline_match` | tt, 200 samples | 1.3 min | 0.6 min |
-| `hold` | ss, 200 samples | 0.8 min | 0.3 min |
-| `standby` | ff | 0.7 min | 0.7 min |
-| `rowdec` | 5 corners | 0.6 min | 0.4 min |
-| `baseline`, `cell_leakage`, `sequencer`, `rules` | one each | under 0.1 min each | |
+| `wake64` | ss and ff, 680 ns from the retention operating point | 100.3 min | 54.4 min |
+| `pattern64` | 5 corners, 255 ns each, `reltol` 5e-3 | 51.8 min | 30.4 min |
+| `retention64` | 20 points, and the split at ff and tt | 44.8 min | 22.8 min |
+| `sense64` | ss, 200 samples | 18.1 min | 6.7 min |
+| `power64` | tt, 205 ns | 12.9 min | 12.9 min |
+| `access64` | ss, 95 ns | 8.0 min | 8.0 min |
+| `rowdec6`, and under its planted fault | 5 and 5 corners, as in CI | 7.9 and 6.6 min | 2.8 and 2.3 min |
 
-The retention benches (`retention`, `retention_hold` and `wake` with `wake_cycle`) took 32.6 run-minutes together, within the 40 CPU-minutes planned for them. The four planted faults of `signoff/juram.toml` took 202 s, and the layout fault of `signoff/juram_array.toml` 4 s.
+The whole run took 63 min 25 s of wall time and 241 min 52 s of user time, and ended with SIGNOFF PASS for `juram64_regress`: 13 of 13 rows met, the planted fault caught. The stretch rows on the retention current (150 pA at ff, 5 pA at tt) are missed and printed as such.
 
-The whole run took 43 min 0 s of wall time and 151 min 45 s of user time (3 min 59 s system), and ended with exit code 0: SIGNOFF OPEN for `juram` and for `juram_array`, with every open item on the pending list. It is within the 180 CPU-minute limit. The previous clean-clone run, of 0711569 before the pattern benches went to `reltol` 2e-3, took 202.6 CPU-minutes and 55.9 minutes of wall time (design notes, "CI ran over its 180 CPU-minutes with the retention benches"). The user time of a run also varies with the state of the machine: benches that did not change between the two runs took up to a sixth less time in the second. The CI run of a clean clone of ab1270d, which adds the 64-row array's netlist, drawing and rule measure to `make test` and the address width to `juram_seq`, gave the same figures and took 157 min 13 s of user time (4 min 15 s system) and 44 min 21 s of wall time, exit code 0.
+Before the tall rows were written, each tall deck was timed on a 50 ns slice against the same slice of the 16-word macro (design runs of 2026-12-25). The three-word run at tt took 146.6 CPU-s of analysis against 32.8 (4.5 times, for about the same 1,700 iterations), and the wake-up at ss 807 against 104 CPU-s, of which the operating point took 669 against 60 s: each of the 1024 cells' node sets costs an operating-point iteration more on the larger matrix.
 
+## Bench run times
+
+You can read what each bench costs in the CI run of a clean clone of commit 4ed5acf on 2026-12-25 (`.ci/run` with an empty HOME, 8 cores, at most four simulations at once, one ngspice thread a run). Times come from the run folders that `signoff run` writes; a run's time is from its deck being written to its log closing, so it is close to its CPU time.
+
+| Bench | Configuration | Runs | Sum of run times | Wall time of the bench |
+|---|---|---|---|---|
+| `pattern_corner` | `juram` | 5 corners and 8 samples at ss, 255 ns each, steps up to 200 ps, `reltol` 5e-3 | 36.3 min | 13.9 min |
+| `wake` | `juram` | 5 corners, 200 ns from the retention operating point | 17.9 min | 6.7 min |
+| `array64` | `juram_array64` | tt, ss, ff, six rows of 64 written twice and read | 14.3 min | 4.9 min |
+| `pattern_full` | `juram` | tt, 995 ns, `reltol` 5e-3 | 10.0 min | 10.0 min |
+| `margins` | `juram` | 8 points of 200 samples, read and write | 8.8 min | 3.3 min |
+| `sense` | `juram` | ss, 200 samples | 8.7 min | 2.8 min |
+| `rowdec6` | `juram64` | 5 corners, 64 addresses | 8.4 min | 2.9 min |
+| `rowdec6` under its planted fault | `juram64` | 5 corners | 8.1 min | 2.7 min |
+| `array` | `juram_array` | tt, ss, ff, 256 cells written twice and read | 6.5 min | 2.2 min |
+| `retention_hold` | `juram` | 10 points of 200 samples | 5.7 min | 4.0 min |
+| `retention` | `juram` | 20 points, and the split at ff and tt | 4.0 min | 1.7 min |
+| `power` | `juram` | tt, 205 ns | 3.5 min | 3.5 min |
+| `model` | `juram` | 5 corners | 3.1 min | |
+| `sleep` | `juram` | ff and tt | 2.6 min | 1.4 min |
+| `access` | `juram` | ss, 95 ns | 2.1 min | 2.1 min |
+| `flow` | `juram` | the stock flow on two threads, timing at three corners | 1.9 min | 1.9 min |
+| `wake_cycle` | `juram` | tt, 125 ns | 1.5 min | 1.5 min |
+| `baseline_match`, `hold`, `standby`, `rowdec` | `juram` | 200, 200, 1 and 5 runs | 0.8, 0.6, 0.6 and 0.4 min | |
+| `baseline`, `cell_leakage`, `sequencer`, `rules` | `juram`, `juram_array` | one each | under 0.1 min each | |
+
+The four planted faults of `signoff/juram.toml` took 174 s of wall time, the layout fault of `signoff/juram_array.toml` 3 s. DRC, LVS and extraction of the 64-row array took 16, 9 and 9 s.
+
+The whole run took 46 min 46 s of wall time and 153 min 48 s of user time (3 min 52 s system), and ended with exit code 0: SIGNOFF OPEN for `juram` and `juram_array`, with every open item on the pending list, and SIGNOFF PASS for `juram64` and `juram_array64`. It is within the 180 CPU-minute limit, near the 155 that the plan holds. Against the clean clone of ab1270d (157 min 13 s), the 64-row array's bench and the 64-row decoder with its fault add 30.8 run-minutes. Two changes to existing benches paid for them: `pattern_corner` and `pattern_full` at `reltol` 5e-3 instead of 2e-3 (59.3 to 46.3 run-minutes, every count the same and the smallest split at each of the five corners within 2.4 mV), and `retention` saving only the nodes that its checks read (6.3 to 4.0 run-minutes, the same figures). The user time of a run also varies with the state of the machine: benches that did not change between two runs have taken up to a sixth less time in the second (`margins` 12.5 and 8.8, `sense` 11.7 and 8.7 run-minutes here).
+
+The 64-word bank's co-simulated benches are outside CI (section "64-word bank").

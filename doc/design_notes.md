@@ -203,3 +203,27 @@ With the planted crossing of high lines 1 and 2, the lines of addresses 16 to 23
 ## A held state of the wrong array stops ngspice
 
 The first tall slice included `tb/juram_cosim.inc` as it is, whose held state names the 16-row array's nodes. A `.ic` with a `{vdd}` value on a node that does not exist stops this ngspice with ".ic syntax error" (with a plain number it is only a warning). The harness is now split. `tb/juram_harness.inc` holds what both macros share (clock, reset, bridges, the control and data drivers, the loads on `q` and the status lines). `tb/juram_cosim.inc` and `tb/juram64_cosim.inc` each add the sequencer's logic model with the address width of their macro, the address drivers, the held state of their own array and the macro instance. The three-word run at tt read 96 of 96 with a smallest split of 1169.95 mV after the split, as before it.
+
+## One rail diode under 1024 cells
+
+`juram64_macro` first reused `juram_railbias`, whose single 1/4 um thick-oxide diode sets `vssa` from the leakage of 256 cells. Under 1024 cells it carries four times the current, and the cell voltage at sf, 1.08 V falls below the 540 mV at which `retention_hold` judges the cell (538.8 mV at -40 C and 491.6 mV at 85 C, operating point of 1024 held cells, measured for the plan). `spice/juram_railbias64.sp` keeps the same source switch, since one row of 16 cells still reads at a time, and has four such diodes, each a device of its own. The tall `retention64` bench then gives 574.9 and 573.6 mV at sf, 1.08 V, -40 and 85 C, and 596.4 mV at ss, 1.08 V, -40 C (design runs of 2026-12-25), against 573.8 mV least for the 16-word macro.
+
+## The retention bench spent its time looking up vectors
+
+The first `retention64` run at ff took 22 CPU-minutes, of which the operating point was 10. The rest was the cell check: ngspice looks each vector up through the whole plot, and with every node of the extracted array saved, the 2048 lookups of one check took longer than the operating point. The deck now saves only the nodes and branches that its checks and figures read, which halved the run with the same figures. The 16-word `tb/retention.sp` had the same cost: its split run at ff, -40 C, 1.32 V took 65 s, of which 9.8 s was the operating point, and 19.7 s with the saves, every figure unchanged to the printed digit.
+
+## The good-bit count wrapped at 1024
+
+The pattern ran its good-bit count out on ten status lines, so the tall `wake64` run, which checks 65 words (1040 bits), ended with the count at 16 although Icarus reported 1040 of 1040 bits good. `good` in `tb/juram_pattern.sv` is now eleven bits wide, and the harness bridges the eleventh line, `good10`. The 16-word benches count at most 512 bits and read only the lower ten lines.
+
+## The pattern benches' time again
+
+With the tall array's bench and the 64-row decoder in CI, the ledger came to about 185 CPU-minutes. The three-word run at reltol 5e-3 took 2 min 47 s at ff against 3 min 29 s at 2e-3 (2251 against 2947 accepted points), and read 96 of 96 at ff, fs and ss with smallest splits of 1293.8, 1033.4 and 1045.7 mV, within 2.4 mV of the CI run at 2e-3 (design runs of 2026-12-25). `pattern_corner`, `pattern_full` and the tall `pattern64` now run at 5e-3. The 64-row decoder bench at ss took 1 min 55 s with reltol 1e-4 and 1 min 22 s with `trtol=20` as well, with the slowest word line 1.6 ps sooner (0.449 against 0.448 ns). On the bench's first driver, reltol 1e-3 or `trtol=50` moved that delay by 10 to 13 ps, so the bench keeps 1e-4 with `trtol=20`.
+
+## A 64-cell sense sample stopped as se rose
+
+In `tb/juram64_sense.sp`, ss sample 192 of 200 stopped at 24.91 ns with a timestep too small, as `se` rose in the read of 1. Newton failed to converge at one time point whatever the step, and `itl4`, `gmin` and `abstol` did not move it. `vntol=1e-5` passed it with the same step sequence, and moved the other 199 samples by at most 0.001 mV, so the deck sets it beside `method=gear`.
+
+## The tall wake-up's operating point
+
+The `wake64` run's operating point takes about 11 CPU-minutes at ss, 11 times that of the 16-word macro, where the transient costs 3.3 times as much (50 ns slices at ss, design runs of 2026-12-25). The node sets of the 1024 cells are needed: without the held state the operating point took about as long and left the cells metastable, which the deck's start check refused.
