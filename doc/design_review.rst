@@ -6,7 +6,7 @@ concrete cases through it and reported only faults that they could show. A secon
 of the plan and the specification added the cases P1 to P3. A review of the first cut
 added R14 to R19, and a further reading of the plan, the built design and the sign-off
 command's help added R20 to R27. A review of the plan for the retention mode and the taller bank added R28 to
-R36, of which R34 and R35 belong to the taller bank. A review of the built retention mode and of the plan for the drawn periphery added R37 to R45. Each row below gives the failing case, its severity, the
+R36, of which R34 and R35 belong to the taller bank. A review of the built retention mode and of the plan for the drawn periphery added R37 to R45, and a reading of the user documents added D1. Each row below gives the failing case, its severity, the
 fix, the run that covers it and that run's result. A result names the bench, the corner
 and the figure. Rows R1 to R13 and P1 to P3 were run on the schematic with estimated wire
 loads; later rows say where the drawn array's extraction was used.
@@ -309,3 +309,9 @@ loads; later rows say where the drawn array's extraction was used.
      - A ledger of configurations from measured minutes; the tall co-simulated rows in ``regress/juram64.toml`` under ``make regress``; CI keeps the tall array and ``rowdec6`` with its fault.
      - CI log, user time; the datasheet's bench times
      - CI run of a clean clone of 4ed5acf: 153.8 CPU-minutes of user time and 46.8 minutes of wall time, exit 0, with ``juram_array64`` and ``juram64`` in CI. The tall co-simulated rows ran in ``make regress`` on 2026-12-25: 13 of 13 rows met, 242 CPU-minutes of user time and 63.4 minutes of wall time.
+   * - D1
+     - minor
+     - The documents said every ``q`` is clamped low through retention, and named no load on ``q`` behind the read access.
+     - Restated: ``q`` keeps the last read at ss and sf (R37); the load named.
+     - none
+     - Documents only.

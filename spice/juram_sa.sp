@@ -51,6 +51,6 @@ xpqb2   qb      q vddp vdd sg13_lv_pmos w=0.3u l=0.13u
 xnqb1   qb      reset_b nqb vss sg13_lv_nmos w=0.3u l=0.13u
 xnqb2   nqb     q      vss  vss sg13_lv_nmos w=0.3u l=0.13u
 
-* hold q low through retention and the wake-up
+* pull q low in retention; loses to the latch at ss, sf (R37)
 xnqclamp q hold vss_clamp vss sg13_hv_nmos w=0.3u l=0.45u   ;* thick oxide: no gate current while on
 .ends

@@ -1,6 +1,6 @@
 # JURAM
 
-JURAM is a 16-word by 16-bit SRAM macro on IHP SG13G2 that holds a low-power radio's packet buffer through sleep. Its first figure is standby leakage per bit, and its technique is gate length used as a sizing variable in the 6T cell. A retention mode holds the data through sleep at a fraction of the full-supply standby current: the periphery's supply is switched off, every word line and output is clamped low, and the cells' source line rises on a diode. The whole macro is hand-written SPICE on `sg13_lv` devices at 1.2 V, with thick-oxide `sg13_hv` devices only as the retention mode's switches, clamps and diode, and a SystemVerilog sequencer runs it through ngspice's `d_cosim` with Icarus Verilog. A taller bank of 64 words by 16 bits, `juram64_macro`, holds a whole IEEE 802.15.4 frame (at most 127 bytes) in 128 bytes; it keeps the cell, the column periphery, the retention mode and the sequencer, with a 6-bit decoder, a drawn 64-row array and four retention diodes. The datasheet is in `doc/datasheet.md`.
+JURAM is a 16-word by 16-bit SRAM macro on IHP SG13G2 that holds a low-power radio's packet buffer through sleep. Its first figure is standby leakage per bit, and its technique is gate length used as a sizing variable in the 6T cell. A retention mode holds the data through sleep at a fraction of the full-supply standby current: the periphery's supply is switched off, the word lines and the precharge gate are clamped low (each `q` is not at ss and sf: it keeps the last read, pending `sense-latch-retention`), and the cells' source line rises on a diode. The whole macro is hand-written SPICE on `sg13_lv` devices at 1.2 V, with thick-oxide `sg13_hv` devices only as the retention mode's switches, clamps and diode, and a SystemVerilog sequencer runs it through ngspice's `d_cosim` with Icarus Verilog. A taller bank of 64 words by 16 bits, `juram64_macro`, holds a whole IEEE 802.15.4 frame (at most 127 bytes) in 128 bytes; it keeps the cell, the column periphery, the retention mode and the sequencer, with a 6-bit decoder, a drawn 64-row array and four retention diodes. The datasheet is in `doc/datasheet.md`.
 
 ```
  CLK4X (400 MHz), sleep -> juram_seq (SystemVerilog, d_cosim) -> ready, slp pc_b wl_en we se a[3:0] d[15:0]
@@ -31,7 +31,7 @@ Each figure names its bench and corner, and is from the CI run of a clean clone 
 | Read margin, mean - 4 sigma, worst of 8 points | 84.1 mV (133.1 - 4 x 12.3), schematic | at least 60 mV | met | `margins`, ff, 1.08 V, 85 C, 200 samples |
 | Write trip, mean - 4 sigma, worst of 8 points | 208.4 mV (289.4 - 4 x 20.3), schematic | at least 100 mV | met | `margins`, ss, 1.08 V, -40 C, 200 samples |
 | Hold margin at 0.6 V, mean - 4 sigma, stretch | 227.5 mV (255.8 - 4 x 7.1) against 0, schematic | recorded only | above zero | `hold`, ss, -40 C, 200 samples |
-| Read access, clock edge to `q` | 5.496 ns, extracted, with the routed sequencer's clock-to-output | at most 6 ns | met | `access`, ss, 1.08 V, -40 C |
+| Read access, clock edge to `q` | 5.496 ns, extracted, with the routed sequencer's clock-to-output; one sg13g2_inv_1 and 5 fF on each `q` | at most 6 ns | met | `access`, ss, 1.08 V, -40 C |
 | Supply power, reads and writes alternating | 0.150 mW, extracted | at most 0.5 mW | met | `power`, tt |
 | Pattern, every word | 512 bits, extracted | 512 | met | `pattern_full`, tt |
 | Pattern, three words, each corner | 96 bits, extracted | 96 | met at tt, ss, ff, sf, fs | `pattern_corner` |
@@ -51,7 +51,7 @@ Each figure names its bench and corner, and is from the CI run of a clean clone 
 | Every word read back after the wake-up (project row) | 272 of 272 bits, extracted | 272 | met at tt, ss, ff, sf, fs | `wake` |
 | Wake-up, `slp` falling to `ready` (project row) | 9.96 to 9.98 ns | at most 100 ns (goal 20 ns) | met, goal met | `wake`, every corner |
 | Rush ratio, wake-up peak over read peak (project row) | 0.58 to 0.79 | at most 1 | met | `wake`, every corner |
-| `q` before the first read (project row) | at most 45.9 mV | at most 100 mV | met | `wake`, every corner |
+| `q` from reset to the first read, output latches at 0 (project row) | at most 45.9 mV | at most 100 mV | met | `wake`, every corner |
 | Write, retention, wake-up and read (project rows) | 64 of 64 bits; word lines 0.02 mV, `q` 0 mV, bitlines 0.14 mV below the supply in retention | 64; 100, 100, 50 mV | met | `wake_cycle`, tt |
 | LU.b and wide-metal spaces on the drawn array (project rows) | 0 and 0 | 0 | met by `make rules`; the signoff rows are pending (`tool:`) | `make rules` |
 | Word lines wrong, every address, `wl_en` high and low (project row) | 0 | 0 | met at every corner | `rowdec` |

@@ -16,7 +16,7 @@ The array is drawn (`layout/juram_array.py`) and every figure that includes it c
 | `a[3:0]` | in | word address |
 | `d[15:0]` | in | write data |
 | `slp` | in | retention, active high; see Retention |
-| `q[15:0]` | out | read data, held between reads, and low from power-up and through retention until the first read |
+| `q[15:0]` | out | read data, held between reads; low from power-up; through retention it keeps the last read at ss and sf, so it is valid only after the first read after a wake-up. The read access holds with one sg13g2_inv_1 and 5 fF of wire on each `q`; a heavier load lengthens it |
 
 You drive these pins from the sequencer `juram_seq`, which steps on both edges of a 400 MHz clock (`CLK4X`).
 
@@ -71,14 +71,14 @@ The array alone, as the specification defines standby leakage (every word line l
 
 ## Retention
 
-In retention the macro holds its data at a fraction of the sleep current. You enter it through the sequencer with `sleep`, and the macro then does three things at once. The periphery's rail `vddp` loses its header and is held at 0 V, every word line, every `q` and the precharge gate are clamped low, and the cells' source line `vssa` is released from `vss` and rises on the array's own leakage through a diode. The bitlines stay at the supply through the precharge, which retention holds on, and the sense amplifiers stay isolated from them. The n-wells stay on `vdd` and the substrate on `vss`.
+In retention the macro holds its data at a fraction of the sleep current. You enter it through the sequencer with `sleep`, and the macro then does three things at once. The periphery's rail `vddp` loses its header and is held at 0 V, every word line and the precharge gate are clamped low, and the cells' source line `vssa` is released from `vss` and rises on the array's own leakage through a diode. The bitlines stay at the supply through the precharge, which retention holds on, and the sense amplifiers stay isolated from them. The n-wells stay on `vdd` and the substrate on `vss`. Each `q` has a clamp as well, but at ss and sf its output latch wins while `vddp` decays, so `q` keeps the last read through retention (pending `sense-latch-retention`).
 
 | Step | `sleep` | Sequencer | Macro |
 |---|---|---|---|
 | entry | high at a rising edge where `ready` is high and `req` is low | `ready` falls at that edge, `slp` rises at the next | `hold` rises within about a nanosecond: clamps on, header off, `vddp` discharged, source switch open |
 | retention | high | `CLK4X` may stop; `ready` stays low; a held request waits | `vssa` settles on the array's leakage, over microseconds at ff and milliseconds at ss and -40 C |
 | wake-up | low at a rising edge | `slp` falls at that edge; `ready` rises `WAKE_CYCLES` (4) rising edges later, 10 ns | the source switch closes, the header charges `vddp` in two stages, and `hold` falls once `vddp` is back, releasing the clamps |
-| reset | any | `rst_n` low sets `slp` at once; its release runs the same wake-up | the macro powers up in retention, and `q` stays low until the first read |
+| reset | any | `rst_n` low sets `slp` at once; its release runs the same wake-up | the macro powers up in retention, with `q` low until the first read; a reset after a read leaves `q` as retention does |
 
 The figures of this section are from the CI run of a clean clone of 4ed5acf (see Bench run times), except where a sentence names another run.
 
@@ -154,9 +154,9 @@ The `wake` bench starts from the retention operating point (sequencer in reset, 
 | sf, 1.08 V, -40 C | 272 of 272 | 9.959 ns | 1.02 / 1.54 mA | 0.662 | 28.5 mV | 505.1 mV |
 | fs, 1.08 V, 85 C | 272 of 272 | 9.967 ns | 0.88 / 1.31 mA | 0.669 | 27.4 mV | 427.6 mV |
 
-The limits are every bit right, a wake-up within 100 ns (goal 20 ns), a rush ratio of at most 1 and `q` below 100 mV until the first read. The wake-up is the sequencer's four clock edges, so it is the same at every corner. In the design runs of `wake` on 2026-12-25, `vddp` reached 90% of the supply 3.2 to 6.6 ns after `slp` fell, within those edges; the bench does not print it.
+The limits are every bit right, a wake-up within 100 ns (goal 20 ns), a rush ratio of at most 1 and `q` below 100 mV until the first read. The `q` column is measured from reset, with the output latches at 0 as the operating point leaves them, and does not hold after a read of ones at ss and sf. The wake-up is the sequencer's four clock edges, so it is the same at every corner. In the design runs of `wake` on 2026-12-25, `vddp` reached 90% of the supply 3.2 to 6.6 ns after `slp` fell, within those edges; the bench does not print it.
 
-The rush is the peak supply current from `slp` falling to `ready`, over the peak of the reads that follow. `wake_cycle` writes two words at tt, sleeps for eight periods and wakes: it reads 64 of 64 bits back. Through its 17.5 ns of retention the word lines stay below 0.03 mV, `q` at 0 mV and the bitlines within 0.2 mV of the supply, and the hold latch stays at 1198 mV.
+The rush is the peak supply current from `slp` falling to `ready`, over the peak of the reads that follow. `wake_cycle` writes two words at tt, reads nothing, sleeps for eight periods and wakes: it reads 64 of 64 bits back. Through its 17.5 ns of retention the word lines stay below 0.03 mV, `q` at 0 mV and the bitlines within 0.2 mV of the supply, and the hold latch stays at 1198 mV.
 
 ## Cell
 
@@ -253,7 +253,7 @@ Limits are the specification's. Every figure is from the CI run of a clean clone
 | | fs, 85 C | 435.3 / 19.9 / 355.8 mV | | |
 | Hold margin at 0.6 V, mean / sigma / mean - 4 sigma | ss, -40 C | 255.8 / 7.1 / 227.5 mV, above zero | recorded (stretch) | `hold` |
 | Held cell current | ff, 1.32 V, 85 C | 1152 pA | recorded | `standby` |
-| Read access, clock edge to `q` at half supply | ss, 1.08 V, -40 C | 5.496 ns, extracted, with the routed sequencer's delay, from the retention wake-up | at most 6 ns | `access` |
+| Read access, clock edge to `q` at half supply | ss, 1.08 V, -40 C | 5.496 ns, extracted, with the routed sequencer's delay, from the retention wake-up; one sg13g2_inv_1 and 5 fF on each `q` | at most 6 ns | `access` |
 | Supply power, reads and writes alternating at 100 MHz | tt | 0.150 mW, extracted, header and source switch in the path | at most 0.5 mW | `power` |
 | Bits read back right, every word | tt | 512 of 512, extracted | 512 | `pattern_full` |
 | Bits read back right, words 0, 7 and 15 | tt, ss, ff, sf, fs | 96 of 96 at each, extracted | 96 | `pattern_corner` |
@@ -269,7 +269,7 @@ Limits are the specification's. Every figure is from the CI run of a clean clone
 | Bits read back after the wake-up, every word and word 0 again | tt, ss, ff, sf, fs | 272 of 272 at each, extracted | project row: 272 | `wake` |
 | Wake-up, `slp` falling to `ready` | tt, ss, ff, sf, fs | 9.96 to 9.98 ns | project row: at most 100 ns (goal 20 ns, met) | `wake` |
 | Rush ratio, wake-up peak over read peak | tt / ss / ff / sf / fs | 0.71 / 0.58 / 0.79 / 0.66 / 0.67 | project row: at most 1 | `wake` |
-| `q` from reset to the first read, highest | tt, ss, ff, sf, fs | 45.9 mV (ff) | project row: at most 100 mV | `wake` |
+| `q` from reset to the first read, highest | tt, ss, ff, sf, fs, output latches at 0 | 45.9 mV (ff) | project row: at most 100 mV | `wake` |
 | Write, retention, wake-up and read | tt | 64 of 64 bits; in retention word lines 0.02 mV, `q` 0 mV, bitlines 0.14 mV below the supply | project rows: 64; 100, 100 and 50 mV | `wake_cycle` |
 | Sense amplifier offset sigma | ss, 200 samples | 6.04 mV | project row: at most 8 mV | `sense` |
 | Smallest bitline split in the sense column run | ss, 200 samples | 1025.9 mV, 989.6 mV above 6 sigma | project row: at least 48 mV | `sense` |
@@ -312,7 +312,7 @@ The rows of `signoff/juram64.toml` and `signoff/juram_array64.toml` run in CI, a
 | Bits read back right, words 0, 31 and 63 in March order | tt, ss, ff, sf, fs | 96 of 96 at each, extracted | project row: 96 | `pattern64` | regress |
 | Smallest bitline split at `se` in a checked read | tt / ss / ff / sf / fs | 1113.6 / 802.4 / 1235.1 / 905.6 / 956.8 mV | | `pattern64` | regress |
 | Bitline difference as `wl_en` rises in a checked read | worst corner (tt) | 0.53 mV | within the 10 mV precharge budget | `pattern64` | regress |
-| Read access, clock edge to `q` at half supply | ss, 1.08 V, -40 C | 5.498 ns, extracted, with the routed 4-bit sequencer's delay | project row: at most 6 ns | `access64` | regress |
+| Read access, clock edge to `q` at half supply | ss, 1.08 V, -40 C | 5.498 ns, extracted, with the routed 4-bit sequencer's delay; one sg13g2_inv_1 and 5 fF on each `q` | project row: at most 6 ns | `access64` | regress |
 | Supply power, reads and writes alternating at 100 MHz | tt | 0.240 mW, extracted | project row: at most 0.5 mW | `power64` | regress |
 | Retention current per bit, whole macro | ff, 1.32 V, 85 C | 263.7 pA (270.0 nA), extracted | project row: at most 400 pA; stretch 150 pA missed | `retention64` | regress |
 | | tt | 5.29 pA (5.41 nA), extracted | project row: at most 20 pA; stretch 5 pA missed | `retention64` | regress |
@@ -321,7 +321,7 @@ The rows of `signoff/juram64.toml` and `signoff/juram_array64.toml` run in CI, a
 | Bits read back after the wake-up, every word and word 0 again | ss, ff | 1040 of 1040 at each, extracted | project row: 1040 | `wake64` | regress |
 | Wake-up, `slp` falling to `ready` | ss / ff | 9.957 / 9.975 ns | project row: at most 100 ns (goal 20 ns, met) | `wake64` | regress |
 | Rush ratio, wake-up peak over read peak | ss / ff | 0.873 (1.14 / 1.31 mA) / 0.829 (2.65 / 3.20 mA) | project row: at most 1 | `wake64` | regress |
-| `q` from reset to the first read, highest | ss / ff | 20.6 / 39.9 mV | project row: at most 100 mV | `wake64` | regress |
+| `q` from reset to the first read, highest | ss / ff, output latches at 0 | 20.6 / 39.9 mV | project row: at most 100 mV | `wake64` | regress |
 | Bitline split at `se` in a 64-cell column, least | ss, 200 samples | 820.3 mV (mean 932.6, sigma 37.3 mV), schematic, with the drawn 34.5 fF of bitline wire | project row: at least 48 mV | `sense64` | regress |
 
 At ff the bank holds its data in retention at 263.7 pA a bit against 350.6 pA for the 16-word macro, because the periphery's share is spread over four times the bits: the array takes 87% of the current (234.0 of 270.0 nA) against 65%. The wake-up peak grows with the bank more than a read's peak does (1.14 against 0.71 mA at ss, while the read peak is 1.31 against 1.22 mA), so the rush ratio is 0.873 at ss against 0.583. `wake64` ran at ss and ff only; tt, sf and fs were not run.

@@ -227,3 +227,7 @@ In `tb/juram64_sense.sp`, ss sample 192 of 200 stopped at 24.91 ns with a timest
 ## The tall wake-up's operating point
 
 The `wake64` run's operating point takes about 11 CPU-minutes at ss, 11 times that of the 16-word macro, where the transient costs 3.3 times as much (50 ns slices at ss, design runs of 2026-12-25). The node sets of the 1024 cells are needed: without the held state the operating point took about as long and left the cells metastable, which the deck's start check refused.
+
+## The documents said q is clamped through retention
+
+The Pins table, the README and the Retention and Wake-up sections said every `q` is clamped low through retention. At ss and sf the clamp loses to the output latch's own PMOS while `vddp` decays, so `q` keeps the last read (R37, pending `sense-latch-retention`). The statements came from `wake`, which starts with the latches at 0, and from `wake_cycle`, which reads nothing before it sleeps. The documents now say what the macro does; the latch is not repaired. They also name the load behind the read access, one `sg13g2_inv_1` and 5 fF on each `q`, as the harness has it.
