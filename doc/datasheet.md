@@ -374,6 +374,6 @@ You can read what each bench costs in the CI run of a clean clone of commit 4ed5
 
 The four planted faults of `signoff/juram.toml` took 174 s of wall time, the layout fault of `signoff/juram_array.toml` 3 s. DRC, LVS and extraction of the 64-row array took 16, 9 and 9 s.
 
-The whole run took 46 min 46 s of wall time and 153 min 48 s of user time (3 min 52 s system), and ended with exit code 0: SIGNOFF OPEN for `juram` and `juram_array`, with every open item on the pending list, and SIGNOFF PASS for `juram64` and `juram_array64`. It is within the 180 CPU-minute limit, near the 155 that the plan holds. Against the clean clone of ab1270d (157 min 13 s), the 64-row array's bench and the 64-row decoder with its fault add 30.8 run-minutes. Two changes to existing benches paid for them: `pattern_corner` and `pattern_full` at `reltol` 5e-3 instead of 2e-3 (59.3 to 46.3 run-minutes, every count the same and the smallest split at each of the five corners within 2.4 mV), and `retention` saving only the nodes that its checks read (6.3 to 4.0 run-minutes, the same figures). The user time of a run also varies with the state of the machine: benches that did not change between two runs have taken up to a sixth less time in the second (`margins` 12.5 and 8.8, `sense` 11.7 and 8.7 run-minutes here).
+The whole run took 46 min 46 s of wall time and 153 min 48 s of user time (3 min 52 s system), and ended with exit code 0: SIGNOFF OPEN for `juram` and `juram_array`, with every open item on the pending list, and SIGNOFF PASS for `juram64` and `juram_array64`. It is within the 180 CPU-minute limit, near the 155 that the plan holds. Against the clean clone of ab1270d (157 min 13 s), the 64-row array's bench and the 64-row decoder with its fault add 30.8 run-minutes. Two changes to existing benches paid for them: `pattern_corner` and `pattern_full` at `reltol` 5e-3 instead of 2e-3 (59.3 to 46.3 run-minutes, every count the same and the smallest split at each of the five corners within 2.4 mV), and `retention` saving only the nodes that its checks read (6.3 to 4.0 run-minutes, the same figures). The user time of a run also varies with the machine. The clean-clone CI of 6c2341e on 2026-12-26, with only documents and one comment changed since 4ed5acf, took 196 min 7 s of user time and 58 min 45 s of wall time, over the 180 CPU-minute limit (pending `ci-time`), again with exit code 0 and the same verdicts. Its co-simulated benches took about as long as here (`pattern_corner` 39.8, `pattern_full` 10.5, `access` 2.0 run-minutes), its other benches up to twice as long (`sleep` 5.0, `retention` 6.3, `array64` 19.3, `margins` 12.0, `sense` 11.2); `sleep` at tt alone took 162.5 s of user time on that machine.
 
 The 64-word bank's co-simulated benches are outside CI (section "64-word bank").
